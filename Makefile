@@ -3,9 +3,13 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl levels gmid test check convert signoff clean
+.PHONY: all install rtl levels gmid test check convert signoff clean
 
 all: rtl
+
+# Python packages of the benches and tests
+install:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 rtl: $(BUILD)/cosim/dither_source.vvp
 
@@ -22,7 +26,7 @@ gmid:
 test:
 	$(PYTHON) -m pytest -q tests
 
-convert: rtl
+convert: install rtl
 	signoff sim signoff/adc.toml adc_ramp --corner typical --out $(BUILD)/sim-convert
 
 signoff: rtl
@@ -32,7 +36,7 @@ clean:
 	rm -rf $(BUILD)
 
 # README test command: pytest, then every configuration whole
-check: rtl
+check: install rtl
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

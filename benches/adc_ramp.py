@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Whole converter on transistors: stage-1 gain, then 12 corrected conversions."""
 
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -20,18 +21,24 @@ UNITS, FLASH = 16, 15
 # inputs in mV, four of them within 5 mV of a stage-1 threshold (-343.75, -31.25, 156.25, 406.25)
 LEVELS_MV = [60.0, -480.0, 402.75, -120.0, 250.0, -340.75, 470.0, -33.75, 330.0, -420.0, 160.25, -250.0]
 WARMUP = 1
-CONVERT_CYCLES = WARMUP + len(LEVELS_MV) + 1
+
+# Each converter deck takes six conversions after its own supply ramp and warm-up, and the
+# two decks run beside the gain deck, one ngspice thread each, so all three take about as long.
+DECK_CONVERSIONS = 6
+CONCURRENT = 3
+CONVERT_CYCLES = WARMUP + DECK_CONVERSIONS + 1
 
 # gain deck: input and r per conversion. A residue is taken as stage 2 samples it, so
 # whether r toggled is judged against the next conversion's r, launched on that edge.
 GAIN_INPUT_MV = 10.0
 GAIN_PLAN = [(GAIN_INPUT_MV, bit) for bit in (1, 0, 1, 0, 0, 1, 1)] + [(-GAIN_INPUT_MV, bit) for bit in (0, 1, 0)]
 
-# The converter decks run at reltol 3e-4 with KLU, in about half the steps of 1e-4. At
-# 1e-3 the differential residue moved by only 0.1 uV, but the supply ramp stopped with
-# a too small time step where the latches start at about 0.45 V.
-DECK_OPTIONS = ".option klu reltol=3e-4 trtol=12"
-STIMULUS = "logic_clock.txt"
+# The decks run at reltol 1e-4 with KLU. At 3e-4, which took about half the steps, the cold
+# corners lost Newton convergence on vdd where the clock generator and the latches wake up,
+# and ngspice keeps the tolerance of the start when an option is changed before a resume
+# (see doc/notes/adc-ramp-supply-ramp.md).
+DECK_OPTIONS = ".option klu reltol=1e-4 trtol=12"
+STIMULUS = "logic_clock_{deck}.txt"
 
 # sources whose power is counted, and their nodes
 SUPPLIES = {"vsup": "vsupply", "vrp": "vrefp_src", "vrn": "vrefn_src", "vcms": "vcm_src"}
@@ -54,7 +61,7 @@ def clock_edge(cycle):
 
 def staircase(levels_v, offset_v):
     """PWL of one level a conversion, changing in the middle of the previous phi2."""
-    points = [(0.0, offset_v + levels_v[0])]
+    points = [(0.0, 0.0), (RAMP, offset_v + levels_v[0])]
     for cycle, level in enumerate(levels_v):
         change = clock_edge(cycle) - 0.3 * PERIOD
         if cycle:
@@ -64,11 +71,30 @@ def staircase(levels_v, offset_v):
 
 def bits_pwl(bits, vdd):
     """PWL of a digital input that changes 5 ns after each rising clock edge."""
-    points = [(0.0, vdd * bits[0])]
+    points = [(0.0, 0.0), (RAMP, vdd * bits[0])]
     for cycle, bit in enumerate(bits[1:], start=1):
         change = clock_edge(cycle) + 5e-9
         points += [(change, points[-1][1]), (change + 1e-9, vdd * bit)]
     return " ".join(f"{time:.4e} {value:.4f}" for time, value in points)
+
+
+def gain_instances():
+    taps = " ".join(f"t{k}" for k in range(1, 32))
+    return f"""xclock clk p1 p1b p1e p1eb p2 p2b p2e p2eb stb1b stb2b vdd vss clockgen
+xbias ib1 ib2 vcmi vdd vss bias
+xladder vrefp vrefn {taps} vss ladder
+xstage1 vinp vinn res1p res1n {" ".join(f"d1_{k}" for k in range(UNITS))} {" ".join(f"d1b_{k}" for k in range(UNITS))} dither vrefp vrefn vcm vcmi ib1
++ p1 p1b p1e p1eb p2 p2b stb1b {taps} vdd vss stage1
+xstage2 res1p res1n res2p res2n {" ".join(f"d2_{k}" for k in range(UNITS))} {" ".join(f"d2b_{k}" for k in range(UNITS))} vss vrefp vrefn vcm vcmi ib2
++ p2 p2b p2e p2eb p1 p1b stb2b {taps} vdd vss stage2"""
+
+
+def convert_ports():
+    return [f"d1_{k}" for k in range(UNITS)] + [f"d2_{k}" for k in range(UNITS)] + [f"d3_{k}" for k in range(FLASH)]
+
+
+def convert_instances():
+    return f"xadc vinp vinn vrefp vrefn vcm clk dither {' '.join(convert_ports())} vdd vss adc"
 
 
 def common(env):
@@ -82,13 +108,15 @@ def common(env):
 {DECK_OPTIONS}
 
 * supply ramp, references and clock through their source impedances
+* The references, vcm and inputs ramp with the supply, so that the deck starts from all nodes
+* at 0 V, where the operating point always converges.
 vsup vsupply 0 pwl(0 0 {RAMP:.3e} {env['vdd']})
 rsup vsupply vdd 0.5
-vrp vrefp_src 0 {env['vrefp']}
+vrp vrefp_src 0 pwl(0 0 {RAMP:.3e} {env['vrefp']})
 rrp vrefp_src vrefp 2
-vrn vrefn_src 0 {env['vrefn']}
+vrn vrefn_src 0 pwl(0 0 {RAMP:.3e} {env['vrefn']})
 rrn vrefn_src vrefn 2
-vcms vcm_src 0 {env['vcm']}
+vcms vcm_src 0 pwl(0 0 {RAMP:.3e} {env['vcm']})
 rcm vcm_src vcm 2
 vclk clk_src 0 pulse(0 {env['vdd']} {clock_edge(0) - 0.5e-9:.4e} 1n 1n {PERIOD / 2 - 1e-9:.4e} {PERIOD:.4e})
 rclk clk_src clk 50
@@ -117,13 +145,7 @@ vr r_src 0 pwl({bits_pwl([bit for _, bit in GAIN_PLAN], env['vdd'])})
 rr r_src dither 200
 
 * stage 1 loaded by stage 2
-xclock clk p1 p1b p1e p1eb p2 p2b p2e p2eb stb1 stb2 vdd vss clockgen
-xbias ib1 ib2 vcmi vdd vss bias
-xladder vrefp vrefn {" ".join(f"t{k}" for k in range(1, 32))} vss ladder
-xstage1 vinp vinn res1p res1n {" ".join(f"d1_{k}" for k in range(UNITS))} {" ".join(f"d1b_{k}" for k in range(UNITS))} dither vrefp vrefn vcm vcmi ib1
-+ p1 p1b p1e p1eb p2 p2b stb1 {" ".join(f"t{k}" for k in range(1, 32))} vdd vss stage1
-xstage2 res1p res1n res2p res2n {" ".join(f"d2_{k}" for k in range(UNITS))} {" ".join(f"d2b_{k}" for k in range(UNITS))} vss vrefp vrefn vcm vcmi ib2
-+ p2 p2b p2e p2eb p1 p1b stb2 {" ".join(f"t{k}" for k in range(1, 32))} vdd vss stage2
+{gain_instances()}
 vss vss 0 0
 
 .control
@@ -160,26 +182,36 @@ def gain_figures(values, vref):
             "dither_step_pct": 100 * abs(alpha_d_toggled - alpha_d_held) / alpha_d_held}
 
 
-def convert_deck(env):
-    levels = [LEVELS_MV[0] / 1000] * WARMUP + [mv / 1000 for mv in LEVELS_MV] + [LEVELS_MV[-1] / 1000]
+def deck_levels(deck):
+    """Input levels in mV of one converter deck's conversions."""
+    return LEVELS_MV[deck * DECK_CONVERSIONS:(deck + 1) * DECK_CONVERSIONS]
+
+
+def power_window():
+    """Whole clock cycles after the warm-up, over which the power is averaged."""
+    return clock_edge(WARMUP), clock_edge(CONVERT_CYCLES - 1)
+
+
+def convert_deck(env, deck):
+    levels_mv = deck_levels(deck)
+    levels = [levels_mv[0] / 1000] * WARMUP + [mv / 1000 for mv in levels_mv] + [levels_mv[-1] / 1000]
     stop = clock_edge(CONVERT_CYCLES) + 10e-9
     measures = []
-    for index in range(len(LEVELS_MV)):
+    for index in range(len(levels_mv)):
         cycle = WARMUP + index
-        captures = {"d1": (f"d1_", UNITS, clock_edge(cycle + 1) + 2e-9),
-                    "d2": (f"d2_", UNITS, clock_edge(cycle + 1) + PERIOD / 2 + 2e-9),
-                    "d3": (f"d3_", FLASH, clock_edge(cycle + 2) + 2e-9)}
+        captures = {"d1": ("d1_", UNITS, clock_edge(cycle + 1) + 2e-9),
+                    "d2": ("d2_", UNITS, clock_edge(cycle + 1) + PERIOD / 2 + 2e-9),
+                    "d3": ("d3_", FLASH, clock_edge(cycle + 2) + 2e-9)}
         for name, (prefix, width, instant) in captures.items():
             for bit in range(width):
                 measures.append(f"meas tran {name}_{index}_{bit} find v({prefix}{bit}) at={instant:.5e}")
         measures.append(f"meas tran r_{index} find v(dither) at={clock_edge(cycle) + 100e-9:.5e}")
-    window = (clock_edge(WARMUP), clock_edge(WARMUP + len(LEVELS_MV)))
+    window = power_window()
     for source, node in SUPPLIES.items():
         measures.append(f"let power_{source} = -v({node}) * i({source})")
         measures.append(f"meas tran p_{source} avg power_{source} from={window[0]:.5e} to={window[1]:.5e}")
-    d_ports = " ".join([f"d1_{k}" for k in range(UNITS)] + [f"d2_{k}" for k in range(UNITS)] + [f"d3_{k}" for k in range(FLASH)])
-    saved = " ".join(f"v({node})" for node in d_ports.split() + ["dither", *SUPPLIES.values()])
-    return f"""whole converter, 12 conversions
+    saved = " ".join(f"v({node})" for node in convert_ports() + ["dither", *SUPPLIES.values()])
+    return f"""whole converter, conversions {deck * DECK_CONVERSIONS} to {deck * DECK_CONVERSIONS + len(levels_mv) - 1}
 {common(env)}
 * differential input through 50 ohm a side
 vinp inp_src 0 pwl({staircase([level / 2 for level in levels], env['vcm'])})
@@ -190,7 +222,7 @@ rinn inn_src vinn 50
 * PRBS from the calibration RTL in Icarus, reset released during the supply ramp
 * The logic's clock and reset come from a digital stimulus on the bench clock's edges. Bridged
 * from the analog clock, every edge event doubled the time steps around it.
-.model logic_clock d_source(input_file="{STIMULUS}")
+.model logic_clock d_source(input_file="{STIMULUS.format(deck=deck)}")
 .model to_analog dac_bridge(out_low=0 out_high={env['vdd']} t_rise=1n t_fall=1n)
 .model prbs_logic d_cosim simulation="ivlng" sim_args=["dither_source.vvp"]
 aclock [clk_d rst_d] logic_clock
@@ -198,7 +230,7 @@ aprbs [clk_d rst_d] [r_d] prbs_logic
 abridge_out [r_d] [r_drv] to_analog
 rdither r_drv dither 200
 
-xadc vinp vinn vrefp vrefn vcm clk dither {d_ports} vdd vss adc
+{convert_instances()}
 vss vss 0 0
 
 .control
@@ -211,33 +243,71 @@ rusage time
 """
 
 
-def logic_stimulus():
-    """Clock and reset of the logic: reset pulsed low, released during the ramp, then the clock edges."""
-    lines = ["* time clk rst_n", "0 0s 1s", "20e-9 0s 0s", f"{RAMP * 0.75:.4e} 0s 1s"]
+def logic_stimulus(deck):
+    """Clock and reset of the logic: reset pulsed low, released during the ramp, then the clock edges.
+
+    The PRBS of every deck starts from the seed. Extra clock pulses during the ramp advance it
+    by the conversions of the decks before, so the 12 conversions see one unbroken sequence.
+    """
+    lines = ["* time clk rst_n", "0 0s 1s", "20e-9 0s 0s", f"{RAMP * 0.7:.4e} 0s 1s"]
+    for pulse in range(deck * DECK_CONVERSIONS):
+        start = RAMP * 0.75 + pulse * 10e-9
+        lines.append(f"{start:.5e} 1s 1s")
+        lines.append(f"{start + 5e-9:.5e} 0s 1s")
     for cycle in range(CONVERT_CYCLES + 1):
         lines.append(f"{clock_edge(cycle):.5e} 1s 1s")
         lines.append(f"{clock_edge(cycle) + PERIOD / 2:.5e} 0s 1s")
     return "\n".join(lines) + "\n"
 
 
-def run(deck_text, name, folder):
+def simulate(deck_text, name, folder):
+    """Runs one deck in its own ngspice process and returns its log and CPU seconds."""
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
+    log = folder / f"{name}.log"
     print(f"adc_ramp: running {name} deck", flush=True)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    failed = re.findall(r"(?m)^.*(?:failed|Error|error:|Timestep too small|aborted).*$", done.stdout + done.stderr)
-    if done.returncode != 0 or failed:
-        sys.exit(f"adc_ramp: ngspice failed in {name}: {(failed or ['exit ' + str(done.returncode)])[0]}")
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    print(f"adc_ramp: {name} deck finished, exit {process.returncode}, {cpu:.1f} s of CPU", flush=True)
+    return process.returncode, log.read_text(errors="replace"), cpu
+
+
+def parse(name, returncode, text):
+    failed = re.findall(r"(?m)^.*(?:failed|Error|error:|Timestep too small|aborted).*$", text)
+    if returncode != 0 or failed:
+        return None, f"adc_ramp: ngspice failed in {name}: {(failed or ['exit ' + str(returncode)])[0]}"
     values = {}
-    for key, number in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)", done.stdout):
+    for key, number in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)", text):
         values[key.lower()] = float(number)
+    return values, None
+
+
+def run_all(decks, folder):
+    """Runs every deck concurrently; exits once all have ended if any of them failed."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=CONCURRENT) as pool:
+        futures = {name: pool.submit(simulate, text, name, folder) for name, text in decks.items()}
+        results = {name: future.result() for name, future in futures.items()}
+
+    # report CPU time, then every failure
+    values, errors, total = {}, [], 0.0
+    for name, (returncode, text, cpu) in results.items():
+        total += cpu
+        print(f"adc_ramp: {name} took {cpu:.1f} s of CPU")
+        values[name], error = parse(name, returncode, text)
+        if error:
+            errors.append(error)
+    print(f"cpu_s = {total:.1f}")
+    if errors:
+        sys.exit("\n".join(errors))
     return values
 
 
-def decode(values, vdd):
+def decode(values, vdd, count):
     rows = []
-    for index in range(len(LEVELS_MV)):
+    for index in range(count):
         bits = {}
         for name, width in (("d1", UNITS), ("d2", UNITS), ("d3", FLASH)):
             levels = [values[f"{name}_{index}_{bit}"] for bit in range(width)]
@@ -261,10 +331,20 @@ def record(path, inputs, rows, alpha):
     path.write_text("\n".join(lines) + "\n")
 
 
-def check_dither_pattern(signs):
-    transitions = {(a, b) for a, b in zip(signs, signs[1:]) if a != b}
+def check_dither_pattern(deck_signs):
+    """Both values and both transitions of r, transitions counted within a deck only."""
+    signs = [sign for run in deck_signs for sign in run]
+    transitions = {(a, b) for run in deck_signs for a, b in zip(run, run[1:]) if a != b}
     if set(signs) != {1, -1} or transitions != {(1, -1), (-1, 1)}:
-        sys.exit(f"adc_ramp: the dither took {signs}, which lacks a value or a transition")
+        sys.exit(f"adc_ramp: the dither took {deck_signs}, which lacks a value or a transition")
+
+
+def power(deck_values):
+    """Average power of each source, signed, over the windows of every converter deck."""
+    shares = {}
+    for source in SUPPLIES:
+        shares[source] = sum(values[f"p_{source}"] for values in deck_values) / len(deck_values)
+    return shares
 
 
 def main():
@@ -278,17 +358,30 @@ def main():
     link.symlink_to(vvp)
     vref = env["vrefp"] - env["vrefn"]
 
-    figures = gain_figures(run(gain_deck(env), "stage1_gain", folder), vref)
+    # write the stimuli and run all decks
+    count = -(-len(LEVELS_MV) // DECK_CONVERSIONS)
+    decks = {"stage1_gain": gain_deck(env)}
+    for deck in range(count):
+        (folder / STIMULUS.format(deck=deck)).write_text(logic_stimulus(deck))
+        decks[f"convert_{deck}"] = convert_deck(env, deck)
+    values = run_all(decks, folder)
+
+    figures = gain_figures(values["stage1_gain"], vref)
     for name in ("gain_units", "gain_dither", "gain_dither_held"):
         print(f"{name} = {figures[name]:.6f}")
     print(f"dither_step_pct = {figures['dither_step_pct']:.5f}")
 
-    (folder / STIMULUS).write_text(logic_stimulus())
-    values = run(convert_deck(env), "convert", folder)
-    power = sum(abs(values[f"p_{source}"]) for source in SUPPLIES)
-    print(f"power_mw = {power * 1e3:.4f}")
-    rows = decode(values, env["vdd"])
-    check_dither_pattern([row[2] for row in rows])
+    # power over whole cycles after the warm-up
+    converts = [values[f"convert_{deck}"] for deck in range(count)]
+    shares = power(converts)
+    for source, watts in shares.items():
+        print(f"power_{source}_mw = {watts * 1e3:.4f}")
+    print(f"power_mw = {sum(shares.values()) * 1e3:.4f}")
+
+    # decode, check the dither and fit the line
+    deck_rows = [decode(converts[deck], env["vdd"], len(deck_levels(deck))) for deck in range(count)]
+    check_dither_pattern([[row[2] for row in rows] for rows in deck_rows])
+    rows = [row for rows in deck_rows for row in rows]
     inputs = [mv / 1000 / (vref * 2 * LSB) for mv in LEVELS_MV]
     codes = [rampfit.corrected_code(k1, b, r, figures["gain_dither"]) for k1, b, r, _ in rows]
     raw = [rampfit.corrected_code(k1, b, r, 1.0) for k1, b, r, _ in rows]

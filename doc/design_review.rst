@@ -81,3 +81,44 @@ names the test or run that covers it, and says where that test is not built or n
        fails when the recorded r lacks either. The recorded d1, d2, d3 and r are to be replayed through the
        correction RTL with the measured gain.
      - ``adc_ramp`` checks the r pattern now. The replay through the RTL is not built yet.
+   * - The comparators' input devices drew their inversion charge from the nodes they read. Sixteen stage-2
+       comparators pulled the stage-1 output common mode from 0.60 V to 0.35 V and the residue to about 40% of its
+       value within 1 ns of their strobe, so the stage-2 count stayed within -1 to 1 and the first converter was 38 LSB
+       off at typical. One comparator on 100 ohm and 2 pF cannot show it.
+     - Critical
+     - Every comparator samples its input on a 150 fF capacitor a side with the next MDAC's early phase, moves the
+       bottom plates to its taps, and strobes once the taps have settled.
+     - ``comparator_array`` (threshold error of an outer and an inner comparator with stage 1 and the flash switching
+       together, tap error at the strobe) and ``adc_ramp``.
+   * - ``ota_loop``, ``mdac1_settling`` and ``noise`` loaded stage 1 with 400 fF a side for sixteen comparators, a third
+       to a sixth of their real input.
+     - Serious
+     - The benches instantiate the comparators, with their ladder and phases, as the load of each stage.
+     - ``ota_loop``, ``mdac1_settling`` and ``noise``.
+   * - Behind a 100 fF input capacitor an NMOS pair cannot reach 4 mV, because its gate capacitance attenuates the
+       signal and multiplies every offset behind the capacitor.
+     - Serious
+     - A PMOS input pair at the top-plate bias vcmi behind 150 fF, with about 45 fF of gate.
+     - ``comparator_offset`` with 30 samples a corner at the outer taps, and project rows on the inner taps
+       (``comparator_offset_inner``, ``comparator_decision_inner``).
+   * - No phase existed for a strobe delayed until the taps settle, and the window between tap settling (9 to 13 ns)
+       and the decision needed by the DAC is narrow against an RC delay that spreads over the corners.
+     - Serious
+     - The strobe delay is a ramp of rsil and rppd into cap_cmim, so it follows the ladder's corners, and the DAC may
+       switch up to 40 ns into its phase.
+     - Project rows ``strobe_delay_min`` (at least 10 ns) and ``strobe_delay_max`` (at most 25 ns) on
+       ``clockgen_phases``, and ``comparator_array``'s tap error.
+   * - A ``comparator_array`` of one stage misses the flash's charge on the shared ladder.
+     - Serious
+     - ``comparator_array`` strobes the sixteen stage-1 and the fifteen flash comparators together on one ladder.
+     - ``comparator_array``. The case of the stage-2 comparators on the stage-1 MDAC in hold is not built yet.
+   * - The CPU budget left out the comparators' added devices and the cold corners' supply ramp.
+     - Serious
+     - The budget is 30 CPU-minutes for each ``adc_ramp`` corner, the ramp may be as short as 0.5 us, and the
+       converter deck is split into parallel decks with their own ramps.
+     - ``.ci/run`` prints each bench's CPU time and the total.
+   * - A shared early phase does not align the sampling instants by itself, because the MDAC top plates track with
+       about 1.4 ns and a small comparator input much faster. A 1.2 ns skew costs 3.8 mV at 1 MHz full scale.
+     - Moderate
+     - The comparator's top-plate switch is long and narrow, so its tracking time constant is close to the MDAC's.
+     - A model case with the measured skew. Not built yet, and the skew has not been measured.

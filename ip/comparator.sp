@@ -1,52 +1,82 @@
-* StrongARM comparator with set-reset latch
+* Switched-capacitor StrongARM comparator with set-reset latch
 
-.subckt comparator inp inn refp refn clk q qb vdd vss
+.subckt comparator inp inn refp refn bias track trackb sample settle settleb strobeb q qb vdd vss
+
+* input capacitors
+* 150 fF a side, so the latch's gate capacitance attenuates its offset by at most 1.4
+xcinp gatep botp cap_cmim w=10u l=10u
+xcinn gaten botn cap_cmim w=10u l=10u
+
+* bottom plates to the signal while tracking
+* Each PMOS sits in its own n-well on the driven side. Near 0.6 V from 1.08 V neither device of a
+* switch with its well on vdd conducts well, and at slow_cold the plates missed the input by 16 mV.
+xtrpn botp track inp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ with the PMOS about 1 kohm over the input range, small against the top switch
+xtrpp botp trackb inp inp sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ carries the upper half of the range
+xtrnn botn track inn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches xtrpn
+xtrnp botn trackb inn inn sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches xtrpp
+
+* bottom plates to the taps once sampled
+xsepn botp settle refp vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ low and equal resistance on both sides, so the strobe's common-mode kick stays common mode
+xsepp botp settleb refp refp sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 2.5 times the NMOS, so the two carry alike about vcm
+xsenn botn settle refn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xsepn
+xsenp botn settleb refn refn sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ matches xsepp
+
+* top plates to the bias while tracking
+* The top switch sets the tracking time constant, so it is long and narrow to match the MDAC top plates (1.4 ns).
+xtopp gatep sample bias vss sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xtopn gaten sample bias vss sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * tail
-xtail tail clk vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ slow turn-on keeps the gate kick resistive, so equal source resistances cancel it
+* The floating top plates take the tail's kick through the input devices. A fast tail put
+* 4 to 30 mV of offset on the outer taps, from the unequal switch resistances at the two taps.
+xtail tail strobeb vdd vdd sg13_lv_pmos w=1.5u l=0.4u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ weak, so the tail rises over about 0.5 ns and the gate kick stays small
 
-* input devices, signal and reference in parallel a side
-xinp sidep inp tail vss sg13_lv_nmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 12 um2 for 1.1 mV sigma(Vth); it alone sets the gain at the outer taps
-xrefn sidep refn tail vss sg13_lv_nmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ matches xinp
-xinn siden inn tail vss sg13_lv_nmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ matches xinp
-xrefp siden refp tail vss sg13_lv_nmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ matches xinp
+* input pair at the bias
+* The lower top plate wins, so q rises when inp - inn exceeds refp - refn.
+xinp sidep gatep tail vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 4 um2 for 1.1 mV sigma(Vth) at about 45 fF of gate
+xinn siden gaten tail vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matches xinp
 
-* regenerative pair
-xlatchnp outp outn sidep vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 um2, its offset is divided by the integration gain
-xlatchnn outn outp siden vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xlatchnp
-xlatchpp outp outn vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ turns on last, so its offset matters least
-xlatchpn outn outp vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches xlatchpp
+* regenerative pairs
+xlatchpp outp outn sidep vdd sg13_lv_pmos w=3u l=0.3u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 0.9 um2, its offset is divided by the integration gain
+xlatchpn outn outp siden vdd sg13_lv_pmos w=3u l=0.3u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matches xlatchpp
+xlatchnp outp outn vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ turns on last, so its offset matters least
+xlatchnn outn outp vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches xlatchnp
 
-* precharge
-xresetp outp clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ recharges within 1 ns of reset
-xresetn outn clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches xresetp
-xresetsp sidep clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clears the integration nodes, no memory between strobes
-xresetsn siden clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches xresetsp
+* reset to vss
+xresetp outp strobeb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ clears the outputs within 1 ns
+xresetn outn strobeb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches xresetp
+xresetsp sidep strobeb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ clears the integration nodes, no memory between strobes
+xresetsn siden strobeb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches xresetsp
 
-* Set through an inverter a side. Every gate on outp and outn then sees an output held at vss
-* through reset, whatever the latch holds, so their load carries no memory of the last decision.
-xinvsetpp setp outp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ fires early, yet the losing side reaches only 0.4 V in the 0.55 V common-mode dip at slow_hot
-xinvsetpn setp outp vss vss sg13_lv_nmos w=0.55u l=0.13u as=0.187p ad=0.187p ps=1.78u pd=1.78u $ gate load on outp as the kit buffer had
-xinvsetnp setn outn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches xinvsetpp
-xinvsetnn setn outn vss vss sg13_lv_nmos w=0.55u l=0.13u as=0.187p ad=0.187p ps=1.78u pd=1.78u $ matches xinvsetpn
+* Set through an inverter a side. The latch outputs then drive a load that is the same
+* whatever q holds, so the comparator carries no memory of its last decision.
+xinvsetpp setpb outp vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak against the NMOS, so it fires early on the rising output
+xinvsetpn setpb outp vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pulls the set gate down within 0.2 ns
+xinvsetnp setnb outn vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches xinvsetpp
+xinvsetnn setnb outn vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches xinvsetpn
 
 * set devices
-xsetq qb setp vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ overpowers xholdqbp with margin at slow_hot
-xsetqb q setn vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ matches xsetq
+xsetq q setpb vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ overpowers xholdqn with margin at slow_hot
+xsetqb qb setnb vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matches xsetq
 
 * holding pair
-xholdqp q qb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ rising edge into 25 fF within 0.35 ns at slow_hot
-xholdqn q qb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, only holds q low, xsetqb drives the falling edge
-xholdqbp qb q vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches xholdqp
-xholdqbn qb q vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ matches xholdqn
+xholdqn q qb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ falling edge into 25 fF within 0.4 ns at slow_hot
+xholdqp q qb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, only holds q high, xsetq drives the rising edge
+xholdqbn qb q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches xholdqn
+xholdqbp qb q vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ matches xholdqp
 
 * wire loads
-xwireop outp vss cparasitic c=3f
-xwireon outn vss cparasitic c=3f
+* The bottom plates carry the MIM capacitor's plate-to-substrate capacitance.
+xwirebotp botp vss cparasitic c=12f
+xwirebotn botn vss cparasitic c=12f
+xwiregatep gatep vss cparasitic c=3f
+xwiregaten gaten vss cparasitic c=3f
+xwireop outp vss cparasitic c=2f
+xwireon outn vss cparasitic c=2f
 xwireq q vss cparasitic c=5f
 xwireqb qb vss cparasitic c=5f
-xwiresetp setp vss cparasitic c=1f
-xwiresetn setn vss cparasitic c=1f
+xwiresetp setpb vss cparasitic c=1f
+xwiresetn setnb vss cparasitic c=1f
 xwiretail tail vss cparasitic c=2f
 
 .ends comparator

@@ -9,21 +9,35 @@ import sys
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
 
 
+def bench_seconds(bench):
+    """ngspice analysis time over every log of a bench, including each deck of a command bench."""
+    logs = sorted(bench.rglob("*.log"))
+    if not logs:
+        sys.exit(f"cpu_report: {bench} holds no log")
+    values = [float(value) for log in logs for value in ANALYSIS.findall(log.read_text(errors="replace"))]
+    if not values:
+        sys.exit(f"cpu_report: no log under {bench} reports an ngspice analysis time")
+    return sum(values), len(logs)
+
+
 def main():
     out = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/adc")
     report = out / "report.json"
     if not report.exists():
         sys.exit(f"cpu_report: {report} is missing")
     checks = json.loads(report.read_text())["checks"]
+    benches = sorted(path for path in (out / "spec").iterdir() if path.is_dir()) if (out / "spec").is_dir() else []
+    if not benches:
+        sys.exit(f"cpu_report: {out / 'spec'} holds no bench folder")
 
     # sum ngspice's analysis time over every log of each bench
     print("bench CPU time, ngspice analysis time summed over every corner, sample and deck:")
     total = 0.0
-    for bench in sorted(path for path in (out / "spec").iterdir() if path.is_dir()):
-        seconds = sum(float(value) for log in bench.rglob("*.log") for value in ANALYSIS.findall(log.read_text(errors="replace")))
+    for bench in benches:
+        seconds, logs = bench_seconds(bench)
         runs = len([path for path in bench.iterdir() if path.is_dir()])
         total += seconds
-        print(f"  {bench.name:<22} {seconds:9.1f} s over {runs} runs")
+        print(f"  {bench.name:<22} {seconds:9.1f} s over {runs} runs and {logs} logs")
     print(f"  {'total':<22} {total:9.1f} s")
 
     print("check times from report.json (wall clock, all cores):")

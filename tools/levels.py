@@ -23,17 +23,19 @@ def tap(m, refp, refn):
     return refn if index == 0 else refp if index == 32 else f"t{index}"
 
 
-def comparator_row(prefix, offsets, inp, inn, strobe, outputs, outputs_b):
+def comparator_row(prefix, offsets, inp, inn, phases, outputs, outputs_b):
     lines = []
     for k, m in enumerate(offsets):
         refp, refn = tap(m, "vrefp", "vrefn"), tap(-m, "vrefp", "vrefn")
-        lines.append(f"x{prefix}{k} {inp} {inn} {refp} {refn} {strobe} {outputs}{k} {outputs_b}{k} vdd vss comparator")
+        lines.append(f"x{prefix}{k} {inp} {inn} {refp} {refn} {phases} {outputs}{k} {outputs_b}{k} vdd vss comparator")
     return lines
 
 
 def stage(name, title, sample, sample_b, early, early_b, amplify, amplify_b, strobe, core, dither):
     ports = (f"vinp vinn outp outn {bus('d', UNITS)} {bus('db', UNITS)} {dither} vrefp vrefn vcm vcmi ibias "
              f"{sample} {sample_b} {early} {early_b} {amplify} {amplify_b} {strobe} {taps()} vdd vss")
+    # track in the sampling phase, sample with the early phase, settle on the taps in the amplify phase
+    phases = f"vcmi {sample} {sample_b} {early} {amplify} {amplify_b} {strobe}"
     plates_p, plates_n = bus("bp", UNITS), bus("bn", UNITS)
     dither_p, dither_n = ("bpd", "bnd") if core == "mdac1_core" else ("", "")
     lines = [HEADER.format(title=title), f".subckt {name} {ports}", "",
@@ -47,16 +49,17 @@ def stage(name, title, sample, sample_b, early, early_b, amplify, amplify_b, str
              f"xcore {plates_p} {dither_p} {plates_n} {dither_n} outp outn vcmi vcm {sample} {sample_b} {early} {early_b} "
              f"{amplify} {amplify_b} ibias vdd vss {core}".replace("  ", " "), "",
              "* sub-ADC, thresholds (2k - 15) x 31.25 mV"]
-    lines += comparator_row("cmp", [2 * k - 15 for k in range(UNITS)], "vinp", "vinn", strobe, "d", "db")
+    lines += comparator_row("cmp", [2 * k - 15 for k in range(UNITS)], "vinp", "vinn", phases, "d", "db")
     lines += [f".ends {name}", ""]
     return "\n".join(lines)
 
 
 def flash():
-    ports = f"vinp vinn {bus('d', FLASH)} stb vrefp vrefn {taps()} vdd vss"
+    phases = "vcmi track trackb sample settle settleb stbb"
+    ports = f"vinp vinn {bus('d', FLASH)} {phases} vrefp vrefn {taps()} vdd vss"
     lines = [HEADER.format(title="4-bit flash"), f".subckt flash {ports}", "",
              "* thresholds j x 62.5 mV, j = -7 to 7"]
-    lines += comparator_row("cmp", [2 * j for j in range(-7, 8)], "vinp", "vinn", "stb", "d", "db")
+    lines += comparator_row("cmp", [2 * j for j in range(-7, 8)], "vinp", "vinn", phases, "d", "db")
     lines += [f".ends flash", ""]
     return "\n".join(lines)
 
@@ -64,16 +67,16 @@ def flash():
 def adc():
     ports = f"vinp vinn vrefp vrefn vcm clk dither {bus('d1_', UNITS)} {bus('d2_', UNITS)} {bus('d3_', FLASH)} vdd vss"
     stage1 = (f"xstage1 vinp vinn res1p res1n {bus('d1_', UNITS)} {bus('d1b_', UNITS)} dither vrefp vrefn vcm vcmi ib1 "
-              f"p1 p1b p1e p1eb p2 p2b stb1 {taps()} vdd vss stage1")
+              f"p1 p1b p1e p1eb p2 p2b stb1b {taps()} vdd vss stage1")
     stage2 = (f"xstage2 res1p res1n res2p res2n {bus('d2_', UNITS)} {bus('d2b_', UNITS)} vss vrefp vrefn vcm vcmi ib2 "
-              f"p2 p2b p2e p2eb p1 p1b stb2 {taps()} vdd vss stage2")
+              f"p2 p2b p2e p2eb p1 p1b stb2b {taps()} vdd vss stage2")
     lines = [HEADER.format(title="10-bit pipelined ADC"), f".subckt adc {ports}", "",
              "* clock phases and bias",
-             "xclock clk p1 p1b p1e p1eb p2 p2b p2e p2eb stb1 stb2 vdd vss clockgen",
+             "xclock clk p1 p1b p1e p1eb p2 p2b p2e p2eb stb1b stb2b vdd vss clockgen",
              "xbias ib1 ib2 vcmi vdd vss bias",
              f"xladder vrefp vrefn {taps()} vss ladder", "",
              "* pipeline", stage1, stage2,
-             f"xflash res2p res2n {bus('d3_', FLASH)} stb1 vrefp vrefn {taps()} vdd vss flash",
+             f"xflash res2p res2n {bus('d3_', FLASH)} vcmi p1 p1b p1e p2 p2b stb1b vrefp vrefn {taps()} vdd vss flash",
              ".ends adc", ""]
     return "\n".join(lines)
 
@@ -81,9 +84,9 @@ def adc():
 def main():
     folder = pathlib.Path(__file__).resolve().parent.parent / "ip"
     files = {
-        "stage1.sp": stage("stage1", "Stage 1: 17 levels, gain 8, dither", "phs", "phsb", "phse", "phseb", "pha", "phab", "stb",
+        "stage1.sp": stage("stage1", "Stage 1: 17 levels, gain 8, dither", "phs", "phsb", "phse", "phseb", "pha", "phab", "stbb",
                            "mdac1_core", "dither"),
-        "stage2.sp": stage("stage2", "Stage 2: 17 levels, gain 8", "phs", "phsb", "phse", "phseb", "pha", "phab", "stb",
+        "stage2.sp": stage("stage2", "Stage 2: 17 levels, gain 8", "phs", "phsb", "phse", "phseb", "pha", "phab", "stbb",
                            "mdac2", "dither"),
         "flash.sp": flash(),
         "adc.sp": adc(),

@@ -13,8 +13,16 @@ Two things, found by writing every node of a short run and counting which node m
 - The clock generator's delays are RC ramps (1821 against 4006 time points for two cycles).
 - The comparator's output stage is 10 own transistors in place of two buffers and two NAND gates (23 against 29 a comparator), with the same offset and kickback.
 - The DAC switches are an inverter on the references and a transmission gate a unit and side (150 against 366 transistors a stage), with the same settling.
-- The decks run with KLU at reltol 3e-4. At 1e-3 the differential residue of stage 1 moved by 0.1 uV against 1e-4 and the run took a third of the time, but the supply ramp stopped with a too small time step at about 0.45 V, where the latches start.
+- The decks ran with KLU at reltol 3e-4, and now run at 1e-4 because of the supply ramp (see adc-ramp-supply-ramp.md). At 1e-3 the differential residue of stage 1 moved by 0.1 uV against 1e-4 and the run took a third of the time, but the supply ramp stopped with a too small time step at about 0.45 V, where the latches start.
 - The gain deck takes 9 conversions, and the converter deck 12 after one warm-up conversion.
 - The PRBS in Icarus takes its clock and reset from a digital stimulus on the bench clock's edges. Bridged from the analog clock node, every clock event doubled the time steps around the edge (2721 against 1388 time points for the ramp and two cycles).
 
 The time-point counts and times come from short copies of the two converter decks run outside the project on 2026-12-20, which are not kept.
+
+## Split converter decks
+
+The 12 conversions run in three converter decks of four conversions, each with its own supply ramp, one warm-up conversion and one closing cycle for the last flash code (`convert_0.sp` to `convert_2.sp` in the run folder). The three decks and the stage-1 gain deck run at the same time, four ngspice processes with one thread each, and `adc_ramp` prints the CPU time of each process and their sum as `cpu_s`. It fails once all have ended if any of them failed.
+
+The PRBS of every deck starts from the seed of `benches/cosim/dither_source.sv`. During the ramp, after the reset is released, the logic clock of deck k gets 4k extra pulses, so the decks together see the same r sequence as one deck of 12 conversions (-1 +1 -1 +1, -1 -1 +1 -1, +1 +1 +1 -1). The pattern check counts transitions within a deck only, because consecutive conversions of two decks never follow each other in the circuit.
+
+Power is the signed sum of the power that each source delivers (vsup, vrp, vrn, vcms), averaged over the four whole clock cycles of the recorded conversions in each deck and then over the decks. A source that sinks current subtracts its share. `adc_ramp` prints each share as `power_<source>_mw` beside `power_mw`.

@@ -6,8 +6,40 @@ In the CI run of 2026-12-20 the stage-1 gain deck of `adc_ramp` stopped with "Ti
 
 ## Cause
 
-The converter decks run at reltol 3e-4 to halve their time steps (see adc-ramp-cpu.md). Where the latches and the clock generator's loop start to switch, the Newton iterations on the supply node then fail to converge. A 10 pF cap_cmim on vdd and gmin of 1e-10 did not help. The same slow_cold deck ran through the ramp at the project's reltol of 1e-4, in about twice the time steps.
+Short copies of the gain deck (the 2 us ramp and up to one clock cycle, written by a script under `build/`) stopped at exactly the same instants. At slow_cold the clock generator wakes up near 0.58 V with the clock still low: its feedback delay crosses the threshold of its squaring inverter, both strobes rise by 0.32 V within one 5 ns step, and the 47 comparators begin to switch together. At fast_cold the same happens on the first clock edge, when the delayed feedback of phase 2 crosses its threshold. From the point after that step, Newton failed at every time step down to 6e-21 s, so smaller steps alone do not mend it. Both failures are at reltol 3e-4 with gear. The slow_cold deck also started from a failed operating point (gmin and source stepping failed, then a transient operating point) because the references, vcm, the inputs and the dither bit were at their full values while the supply was at 0 V.
+
+The table lists the short runs. Every run is the gain deck with KLU, gear and trtol 12 unless stated otherwise. The CPU seconds are ngspice's analysis time on a machine shared with other runs.
+
+| Corner | Ramp | Change from the deck of 2026-12-20 | Stop | Time points | Result | CPU s |
+|---|---|---|---|---|---|---|
+| slow_cold | 2 us | none | 2.85 us | 225 | stops at 1.075 us | 71 |
+| fast_cold | 2 us | none | 3.10 us | 569 | stops at 2.105 us | 69 |
+| typical | 2 us | none | 2.85 us | not counted | runs through | 102 |
+| slow_cold | 2 us | references, vcm and inputs ramp with the supply | 2.85 us | 227 | stops at 1.078 us | 33 |
+| slow_cold | 2 us | sparse solver in place of KLU | 2.85 us | 225 | stops at 1.075 us | 199 |
+| slow_cold | 2 us | trtol 7 | 2.10 us | 226 | stops at 1.074 us | 63 |
+| slow_cold | 2 us | rshunt 1e12 | 2.40 us | 225 | stops at 1.075 us | 111 |
+| slow_cold | 2 us | itl4 100 | 2.35 us | 225 | stops at 1.075 us | 62 |
+| slow_cold | 2 us | largest step 1 ns in place of 5 ns | 2.10 us | 2128 | runs through | 125 |
+| slow_cold | 2 us | reltol 1e-4 | 2.10 us | 596 | runs through | 98 |
+| slow_cold | 2 us | trapezoidal integration | 2.10 us | 468 | runs through | 63 |
+| fast_cold | 2 us | rshunt 1e12 | 2.40 us | 886 | runs through | 101 |
+| fast_cold | 2 us | largest step 1 ns | 2.40 us | 2730 | runs through | 155 |
+| fast_cold | 2 us | reltol 1e-4 | 2.40 us | 1141 | runs through | 99 |
+| fast_cold | 2 us | trapezoidal integration | 2.40 us | 696 | runs through | 63 |
+| slow_cold | 0.5 us | none | 1.35 us | 79 | stops at 0.295 us | 60 |
+| slow_cold | 0.5 us | reltol 1e-4 | 1.35 us | 92 | stops at 0.294 us | 67 |
+| slow_cold | 0.5 us | trapezoidal integration | 1.35 us | 66 | stops at 0.271 us | 58 |
+| fast_cold | 0.5 us | trapezoidal integration | 1.35 us | 48 | stops at 0.185 us | 25 |
+| slow_cold | 0.5 us | PWL corner every 1 ns through the ramp | 1.35 us | 2375 | stops at 0.609 us | 184 |
+| fast_cold | 0.5 us | PWL corner every 1 ns through the ramp | 1.35 us | 2936 | runs through | 189 |
+
+A ramp of 0.5 us failed at slow_cold whatever the tolerance, so the wake-up needs the slower ramp. A 10 pF cap_cmim on vdd and gmin of 1e-10 had not helped either in earlier runs. Trapezoidal integration ran through the 2 us ramp at both cold corners in the fewest time points, but it failed on the 0.5 us ramp at the same wake-up, and it was not used for the conversions, because the residue is judged with gear everywhere else in the project.
 
 ## Fix
 
-Not mended yet. The converter decks need a supply ramp that converges at 3e-4, or must run at 1e-4 and be made cheaper in some other way. Until then the row `linearity` stands in `signoff/pending`.
+The decks keep the 2 us ramp and run at reltol 1e-4 with gear and KLU, which converged through the ramp and the first clock edge at both cold corners. The references, vcm, the inputs and the dither bit ramp with the supply, so that every deck starts from all nodes at 0 V, where the operating point converged at once (slow_cold, no gmin or source stepping), and every latch starts from the ramp.
+
+Running only the ramp and the first cycle at 1e-4 was tried on a short fast_cold copy of a converter deck: it stopped 20 ns after the second rising clock edge (`stop when time > 2.62e-06`), set `option reltol=3e-4` and resumed. The deck ran through to 3.4 us (5523 time points, 510 s), but `option` printed reltol 1e-4 after the resume, so ngspice keeps the tolerance that the run started with. The conversions therefore also run at 1e-4. A short typical copy of a converter deck took 814 time points to 2.05 us at 1e-4 against 646 at 3e-4, and earlier runs found about twice the time steps over whole clock cycles.
+
+Each converter deck of `adc_ramp` now holds four conversions with its own ramp and warm-up (see adc-ramp-cpu.md), so the ramp is paid three times a corner in the converter decks. The whole bench has not yet been run with these decks, so its CPU time a corner is not known.

@@ -1,0 +1,23 @@
+# Comparator: tail kick through the floating top plates
+
+## Failure
+
+The first switched-capacitor comparator had a 4 um by 0.13 um PMOS tail and 0.5 um NMOS and 1 um PMOS settle switches. Without mismatch, `comparator_offset` found its threshold 32 mV below the outer tap pair (the search ran into its end stop) and 6.6 mV below the inner pair at typical, and it decided in 1.2 ns.
+
+## Cause
+
+A short copy of the bench with the input held at the outer threshold showed both top plates jump by about 120 mV within 0.2 ns of the strobe. In reset the tail node sinks to about 0.5 V through the input devices, and the fast tail lifts it to 1.14 V, which pulls the floating gates up through the input devices' gate capacitance. That charge flows through the input capacitors and the settle switches into the taps. The two settle switches sit at different tap voltages, so their resistances differ (at 0.834 V only the PMOS conducts, at 0.366 V only the NMOS), and the common-mode kick left 4 to 30 mV of differential on the gates at the instant of decision. Cross-coupled dummy devices driven by the strobe cancelled less than half of the kick.
+
+## Fix
+
+The tail is 1.5 um by 0.4 um, so it rises over about 0.5 ns and the kick current is a fifth of what it was, and the settle switches are 4 um NMOS and 10 um PMOS, so their resistance is low and nearly equal at both taps. Nominal offsets are then 0.55 mV (outer) and -0.10 mV (inner) at typical, and every corner decides 1 mV within 3 ns. The kick still leaves -2.6 mV at the outer and -16 mV at the inner taps at slow_cold, where neither switch device conducts well near 0.6 V from 1.08 V (see `comparator-offset.md`, attempt 3).
+
+| Variant (typical) | Outer offset (mV) | Inner offset (mV) | Decision (ns) |
+|---|---|---|---|
+| Tail 4/0.13, settle 0.5/1 | -32 (end stop) | -6.6 | 1.2 |
+| Tail 4/0.13, settle 2/5 | -7.0 | -4.7 | 1.0 |
+| Tail 4/0.13, settle 2/5, dummies 6 um | -4.5 | -2.8 | 1.0 |
+| Tail 1/0.5, settle 2/5 | 0.04 | -0.55 | 2.1 |
+| Tail 1.5/0.4, settle 4/10 | 0.55 | -0.10 | 1.7 |
+
+The figures come from `signoff sim signoff/adc.toml comparator_offset --corner typical --samples 0` with each variant in place of `ip/comparator.sp`, run on 2026-12-21. The variants were not kept.
