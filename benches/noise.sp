@@ -5,6 +5,8 @@ noise: input-referred noise of stage 1, hold-phase .noise plus kT/C
 .include ../ip/mdac2.sp
 .include ../ip/bias.sp
 .include ../ip/dac_switches.sp
+.include ../ip/comparator.sp
+.include ../ip/ladder.sp
 
 * The result is an estimate. ngspice has no periodic noise analysis, so the hold phase is
 * analysed as a time-invariant circuit and the sampled kT/C terms are added by hand.
@@ -20,6 +22,9 @@ xdrefp vrefp 0 cap_cmim w=40u l=40u
 vrefnsrc vrefnsrc 0 {vrefn}
 rrefn vrefnsrc vrefn 50
 xdrefn vrefn 0 cap_cmim w=40u l=40u
+
+* comparator ladder
+xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 0 ladder
 
 * bias and vcmi
 xbias ibias1 ibias2 vcmi vdd 0 bias
@@ -43,8 +48,58 @@ xs1 bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15 bpd bn
 xs2swp outp1 s2p 0 rsil w=10u l=43u
 xs2swn outn1 s2n 0 rsil w=10u l=43u
 xs2 s2p s2p s2p s2p s2p s2p s2p s2p s2p s2p s2p s2p s2p s2p s2p s2p s2n s2n s2n s2n s2n s2n s2n s2n s2n s2n s2n s2n s2n s2n s2n s2n outp2 outn2 vcmi vcm hi lo hi lo lo hi ibias2 vdd 0 mdac2
-xcmpp outp1 0 cap_cmim w=16.33u l=16.33u
-xcmpn outn1 0 cap_cmim w=16.33u l=16.33u
+
+* sixteen stage-2 comparators tracking the stage-1 output
+xcmp0 outp1 outn1 t1 t31 vcmi hi lo hi lo hi hi d2_0 d2b_0 vdd 0 comparator
+xcmp1 outp1 outn1 t3 t29 vcmi hi lo hi lo hi hi d2_1 d2b_1 vdd 0 comparator
+xcmp2 outp1 outn1 t5 t27 vcmi hi lo hi lo hi hi d2_2 d2b_2 vdd 0 comparator
+xcmp3 outp1 outn1 t7 t25 vcmi hi lo hi lo hi hi d2_3 d2b_3 vdd 0 comparator
+xcmp4 outp1 outn1 t9 t23 vcmi hi lo hi lo hi hi d2_4 d2b_4 vdd 0 comparator
+xcmp5 outp1 outn1 t11 t21 vcmi hi lo hi lo hi hi d2_5 d2b_5 vdd 0 comparator
+xcmp6 outp1 outn1 t13 t19 vcmi hi lo hi lo hi hi d2_6 d2b_6 vdd 0 comparator
+xcmp7 outp1 outn1 t15 t17 vcmi hi lo hi lo hi hi d2_7 d2b_7 vdd 0 comparator
+xcmp8 outp1 outn1 t17 t15 vcmi hi lo hi lo hi hi d2_8 d2b_8 vdd 0 comparator
+xcmp9 outp1 outn1 t19 t13 vcmi hi lo hi lo hi hi d2_9 d2b_9 vdd 0 comparator
+xcmp10 outp1 outn1 t21 t11 vcmi hi lo hi lo hi hi d2_10 d2b_10 vdd 0 comparator
+xcmp11 outp1 outn1 t23 t9 vcmi hi lo hi lo hi hi d2_11 d2b_11 vdd 0 comparator
+xcmp12 outp1 outn1 t25 t7 vcmi hi lo hi lo hi hi d2_12 d2b_12 vdd 0 comparator
+xcmp13 outp1 outn1 t27 t5 vcmi hi lo hi lo hi hi d2_13 d2b_13 vdd 0 comparator
+xcmp14 outp1 outn1 t29 t3 vcmi hi lo hi lo hi hi d2_14 d2b_14 vdd 0 comparator
+xcmp15 outp1 outn1 t31 t1 vcmi hi lo hi lo hi hi d2_15 d2b_15 vdd 0 comparator
+
+* stage-2 DAC switch gates on the decisions
+xgate_d2_0 d2_0 0 cparasitic c=8f
+xgate_d2b_0 d2b_0 0 cparasitic c=8f
+xgate_d2_1 d2_1 0 cparasitic c=8f
+xgate_d2b_1 d2b_1 0 cparasitic c=8f
+xgate_d2_2 d2_2 0 cparasitic c=8f
+xgate_d2b_2 d2b_2 0 cparasitic c=8f
+xgate_d2_3 d2_3 0 cparasitic c=8f
+xgate_d2b_3 d2b_3 0 cparasitic c=8f
+xgate_d2_4 d2_4 0 cparasitic c=8f
+xgate_d2b_4 d2b_4 0 cparasitic c=8f
+xgate_d2_5 d2_5 0 cparasitic c=8f
+xgate_d2b_5 d2b_5 0 cparasitic c=8f
+xgate_d2_6 d2_6 0 cparasitic c=8f
+xgate_d2b_6 d2b_6 0 cparasitic c=8f
+xgate_d2_7 d2_7 0 cparasitic c=8f
+xgate_d2b_7 d2b_7 0 cparasitic c=8f
+xgate_d2_8 d2_8 0 cparasitic c=8f
+xgate_d2b_8 d2b_8 0 cparasitic c=8f
+xgate_d2_9 d2_9 0 cparasitic c=8f
+xgate_d2b_9 d2b_9 0 cparasitic c=8f
+xgate_d2_10 d2_10 0 cparasitic c=8f
+xgate_d2b_10 d2b_10 0 cparasitic c=8f
+xgate_d2_11 d2_11 0 cparasitic c=8f
+xgate_d2b_11 d2b_11 0 cparasitic c=8f
+xgate_d2_12 d2_12 0 cparasitic c=8f
+xgate_d2b_12 d2b_12 0 cparasitic c=8f
+xgate_d2_13 d2_13 0 cparasitic c=8f
+xgate_d2b_13 d2b_13 0 cparasitic c=8f
+xgate_d2_14 d2_14 0 cparasitic c=8f
+xgate_d2b_14 d2b_14 0 cparasitic c=8f
+xgate_d2_15 d2_15 0 cparasitic c=8f
+xgate_d2b_15 d2b_15 0 cparasitic c=8f
 
 * DC state of the hold phase
 * The summing nodes and the CMFB sense nodes float in the hold phase. A 1 TH inductor closes
@@ -67,6 +122,14 @@ lfs fsdc xs1.xota.cm1s 1e12
 .nodeset v(xs2.xota.o1a)=0.4 v(xs2.xota.o1b)=0.4 v(xs2.xota.cm1)=0.4 v(xs2.xota.cm1s)=0.4 v(xs2.xota.c1a)=0.2 v(xs2.xota.c1b)=0.2
 .nodeset v(xs2.xota.vb6)=0.75 v(xs2.xota.cmsense)=0.75 v(xs2.xota.cmgate)=0.75 v(xs2.xota.tail)=0.8
 
+* latch states
+* These nodesets guide each set-reset latch toward a held state. Without them the operating
+* point of ota_loop fails at slow_cold, and even with them the latches there end near mid-supply.
+.nodeset v(d2_0)=1 v(d2b_0)=0 v(d2_1)=1 v(d2b_1)=0 v(d2_2)=1 v(d2b_2)=0 v(d2_3)=1 v(d2b_3)=0
+.nodeset v(d2_4)=1 v(d2b_4)=0 v(d2_5)=1 v(d2b_5)=0 v(d2_6)=1 v(d2b_6)=0 v(d2_7)=1 v(d2b_7)=0
+.nodeset v(d2_8)=1 v(d2b_8)=0 v(d2_9)=1 v(d2b_9)=0 v(d2_10)=1 v(d2b_10)=0 v(d2_11)=1 v(d2b_11)=0
+.nodeset v(d2_12)=1 v(d2b_12)=0 v(d2_13)=1 v(d2b_13)=0 v(d2_14)=1 v(d2b_14)=0 v(d2_15)=1 v(d2b_15)=0
+
 * circuit temperature, read back for the kT/C terms
 btemp tcelsius 0 v=temper
 
@@ -87,6 +150,9 @@ let outnoise = onoise_total
 * refer to the input and add kT/C
 * Stage 1 samples on Cs and Cd, and the summing-node reset adds its kT/C on all that the
 * node sees. Stage 2 reuses the same OTA, so it has the same input capacitance.
+* The stage-2 comparators enter the .noise run as load on the OTA output, together with the
+* thermal noise of their switches as it reaches that output. Their own kT/C is left out,
+* because it only moves the stage-2 decisions, which the stage-2 redundancy absorbs.
 let boltzmann = 1.380649e-23
 let kt = boltzmann * $tkelvin
 let cs1 = 16 * 240e-15

@@ -4,6 +4,8 @@ ota_loop: differential and common-mode loop gains of both stages in the hold pha
 .include ../ip/mdac1_core.sp
 .include ../ip/mdac2.sp
 .include ../ip/bias.sp
+.include ../ip/comparator.sp
+.include ../ip/ladder.sp
 
 * supplies and references, 50 ohm and kit decoupling
 vsupply vdd 0 {vdd}
@@ -12,6 +14,11 @@ rcm vcmsrc vcm 50
 xdcm vcm 0 cap_cmim w=40u l=40u
 vrefpsrc vrefp 0 {vrefp}
 vrefnsrc vrefn 0 {vrefn}
+
+* comparator ladder, 50 ohm from each reference
+rladderp vrefp ladderp 50
+rladdern vrefn laddern 50
+xladder ladderp laddern t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 0 ladder
 
 * bias and vcmi
 * One bias cell feeds the two held OTAs and makes vcmi. A second cell feeds the load OTA,
@@ -38,8 +45,58 @@ xs1 bpa bpa bpa bpa bpa bpa bpa bpa bpb bpb bpb bpb bpb bpb bpb bpb bpd bna bna 
 rs2p outp1 s2p 31
 rs2n outn1 s2n 31
 xs2 s2p s2p s2p s2p s2p s2p s2p s2p s2p s2p s2p s2p s2p s2p s2p s2p s2n s2n s2n s2n s2n s2n s2n s2n s2n s2n s2n s2n s2n s2n s2n s2n outp2 outn2 vcmi vcm hi lo hi lo lo hi ibias2 vdd 0 mdac2
-xcmpp outp1 0 cap_cmim w=16.33u l=16.33u
-xcmpn outn1 0 cap_cmim w=16.33u l=16.33u
+
+* sixteen stage-2 comparators tracking the stage-1 output
+xcmp0 outp1 outn1 t1 t31 vcmi hi lo hi lo hi hi d2_0 d2b_0 vdd 0 comparator
+xcmp1 outp1 outn1 t3 t29 vcmi hi lo hi lo hi hi d2_1 d2b_1 vdd 0 comparator
+xcmp2 outp1 outn1 t5 t27 vcmi hi lo hi lo hi hi d2_2 d2b_2 vdd 0 comparator
+xcmp3 outp1 outn1 t7 t25 vcmi hi lo hi lo hi hi d2_3 d2b_3 vdd 0 comparator
+xcmp4 outp1 outn1 t9 t23 vcmi hi lo hi lo hi hi d2_4 d2b_4 vdd 0 comparator
+xcmp5 outp1 outn1 t11 t21 vcmi hi lo hi lo hi hi d2_5 d2b_5 vdd 0 comparator
+xcmp6 outp1 outn1 t13 t19 vcmi hi lo hi lo hi hi d2_6 d2b_6 vdd 0 comparator
+xcmp7 outp1 outn1 t15 t17 vcmi hi lo hi lo hi hi d2_7 d2b_7 vdd 0 comparator
+xcmp8 outp1 outn1 t17 t15 vcmi hi lo hi lo hi hi d2_8 d2b_8 vdd 0 comparator
+xcmp9 outp1 outn1 t19 t13 vcmi hi lo hi lo hi hi d2_9 d2b_9 vdd 0 comparator
+xcmp10 outp1 outn1 t21 t11 vcmi hi lo hi lo hi hi d2_10 d2b_10 vdd 0 comparator
+xcmp11 outp1 outn1 t23 t9 vcmi hi lo hi lo hi hi d2_11 d2b_11 vdd 0 comparator
+xcmp12 outp1 outn1 t25 t7 vcmi hi lo hi lo hi hi d2_12 d2b_12 vdd 0 comparator
+xcmp13 outp1 outn1 t27 t5 vcmi hi lo hi lo hi hi d2_13 d2b_13 vdd 0 comparator
+xcmp14 outp1 outn1 t29 t3 vcmi hi lo hi lo hi hi d2_14 d2b_14 vdd 0 comparator
+xcmp15 outp1 outn1 t31 t1 vcmi hi lo hi lo hi hi d2_15 d2b_15 vdd 0 comparator
+
+* stage-2 DAC switch gates on the decisions
+xgate_d2_0 d2_0 0 cparasitic c=8f
+xgate_d2b_0 d2b_0 0 cparasitic c=8f
+xgate_d2_1 d2_1 0 cparasitic c=8f
+xgate_d2b_1 d2b_1 0 cparasitic c=8f
+xgate_d2_2 d2_2 0 cparasitic c=8f
+xgate_d2b_2 d2b_2 0 cparasitic c=8f
+xgate_d2_3 d2_3 0 cparasitic c=8f
+xgate_d2b_3 d2b_3 0 cparasitic c=8f
+xgate_d2_4 d2_4 0 cparasitic c=8f
+xgate_d2b_4 d2b_4 0 cparasitic c=8f
+xgate_d2_5 d2_5 0 cparasitic c=8f
+xgate_d2b_5 d2b_5 0 cparasitic c=8f
+xgate_d2_6 d2_6 0 cparasitic c=8f
+xgate_d2b_6 d2b_6 0 cparasitic c=8f
+xgate_d2_7 d2_7 0 cparasitic c=8f
+xgate_d2b_7 d2b_7 0 cparasitic c=8f
+xgate_d2_8 d2_8 0 cparasitic c=8f
+xgate_d2b_8 d2b_8 0 cparasitic c=8f
+xgate_d2_9 d2_9 0 cparasitic c=8f
+xgate_d2b_9 d2b_9 0 cparasitic c=8f
+xgate_d2_10 d2_10 0 cparasitic c=8f
+xgate_d2b_10 d2b_10 0 cparasitic c=8f
+xgate_d2_11 d2_11 0 cparasitic c=8f
+xgate_d2b_11 d2b_11 0 cparasitic c=8f
+xgate_d2_12 d2_12 0 cparasitic c=8f
+xgate_d2b_12 d2b_12 0 cparasitic c=8f
+xgate_d2_13 d2_13 0 cparasitic c=8f
+xgate_d2b_13 d2b_13 0 cparasitic c=8f
+xgate_d2_14 d2_14 0 cparasitic c=8f
+xgate_d2b_14 d2b_14 0 cparasitic c=8f
+xgate_d2_15 d2_15 0 cparasitic c=8f
+xgate_d2b_15 d2b_15 0 cparasitic c=8f
 
 * stage 2 in the hold phase, loaded by the fifteen flash comparators
 rhpa vrefp hpa 100
@@ -47,8 +104,55 @@ rhpb vrefn hpb 100
 rhna vrefn hna 100
 rhnb vrefp hnb 100
 xh2 hpa hpa hpa hpa hpa hpa hpa hpa hpb hpb hpb hpb hpb hpb hpb hpb hna hna hna hna hna hna hna hna hnb hnb hnb hnb hnb hnb hnb hnb outph outnh vcmi vcm lo hi lo hi hi lo ibias3 vdd 0 mdac2
-xflp outph 0 cap_cmim w=15.8u l=15.8u
-xfln outnh 0 cap_cmim w=15.8u l=15.8u
+
+* fifteen flash comparators tracking the stage-2 output
+xflash0 outph outnh t2 t30 vcmi hi lo hi lo hi hi d3_0 d3b_0 vdd 0 comparator
+xflash1 outph outnh t4 t28 vcmi hi lo hi lo hi hi d3_1 d3b_1 vdd 0 comparator
+xflash2 outph outnh t6 t26 vcmi hi lo hi lo hi hi d3_2 d3b_2 vdd 0 comparator
+xflash3 outph outnh t8 t24 vcmi hi lo hi lo hi hi d3_3 d3b_3 vdd 0 comparator
+xflash4 outph outnh t10 t22 vcmi hi lo hi lo hi hi d3_4 d3b_4 vdd 0 comparator
+xflash5 outph outnh t12 t20 vcmi hi lo hi lo hi hi d3_5 d3b_5 vdd 0 comparator
+xflash6 outph outnh t14 t18 vcmi hi lo hi lo hi hi d3_6 d3b_6 vdd 0 comparator
+xflash7 outph outnh t16 t16 vcmi hi lo hi lo hi hi d3_7 d3b_7 vdd 0 comparator
+xflash8 outph outnh t18 t14 vcmi hi lo hi lo hi hi d3_8 d3b_8 vdd 0 comparator
+xflash9 outph outnh t20 t12 vcmi hi lo hi lo hi hi d3_9 d3b_9 vdd 0 comparator
+xflash10 outph outnh t22 t10 vcmi hi lo hi lo hi hi d3_10 d3b_10 vdd 0 comparator
+xflash11 outph outnh t24 t8 vcmi hi lo hi lo hi hi d3_11 d3b_11 vdd 0 comparator
+xflash12 outph outnh t26 t6 vcmi hi lo hi lo hi hi d3_12 d3b_12 vdd 0 comparator
+xflash13 outph outnh t28 t4 vcmi hi lo hi lo hi hi d3_13 d3b_13 vdd 0 comparator
+xflash14 outph outnh t30 t2 vcmi hi lo hi lo hi hi d3_14 d3b_14 vdd 0 comparator
+
+* logic inputs on the flash decisions
+xgate_d3_0 d3_0 0 cparasitic c=8f
+xgate_d3b_0 d3b_0 0 cparasitic c=8f
+xgate_d3_1 d3_1 0 cparasitic c=8f
+xgate_d3b_1 d3b_1 0 cparasitic c=8f
+xgate_d3_2 d3_2 0 cparasitic c=8f
+xgate_d3b_2 d3b_2 0 cparasitic c=8f
+xgate_d3_3 d3_3 0 cparasitic c=8f
+xgate_d3b_3 d3b_3 0 cparasitic c=8f
+xgate_d3_4 d3_4 0 cparasitic c=8f
+xgate_d3b_4 d3b_4 0 cparasitic c=8f
+xgate_d3_5 d3_5 0 cparasitic c=8f
+xgate_d3b_5 d3b_5 0 cparasitic c=8f
+xgate_d3_6 d3_6 0 cparasitic c=8f
+xgate_d3b_6 d3b_6 0 cparasitic c=8f
+xgate_d3_7 d3_7 0 cparasitic c=8f
+xgate_d3b_7 d3b_7 0 cparasitic c=8f
+xgate_d3_8 d3_8 0 cparasitic c=8f
+xgate_d3b_8 d3b_8 0 cparasitic c=8f
+xgate_d3_9 d3_9 0 cparasitic c=8f
+xgate_d3b_9 d3b_9 0 cparasitic c=8f
+xgate_d3_10 d3_10 0 cparasitic c=8f
+xgate_d3b_10 d3b_10 0 cparasitic c=8f
+xgate_d3_11 d3_11 0 cparasitic c=8f
+xgate_d3b_11 d3b_11 0 cparasitic c=8f
+xgate_d3_12 d3_12 0 cparasitic c=8f
+xgate_d3b_12 d3b_12 0 cparasitic c=8f
+xgate_d3_13 d3_13 0 cparasitic c=8f
+xgate_d3b_13 d3b_13 0 cparasitic c=8f
+xgate_d3_14 d3_14 0 cparasitic c=8f
+xgate_d3b_14 d3b_14 0 cparasitic c=8f
 
 * DC state of the hold phase
 * The summing nodes and the CMFB sense nodes float in the hold phase. A 1 TH inductor closes
@@ -85,6 +189,18 @@ lfs2 fsdc2 xh2.xota.cm1s 1e12
 .nodeset v(xs2.xota.vb6)=0.75 v(xs2.xota.cmsense)=0.75 v(xs2.xota.cmgate)=0.75 v(xs2.xota.tail)=0.8
 .nodeset v(xh2.xota.o1a)=0.4 v(xh2.xota.o1b)=0.4 v(xh2.xota.cm1)=0.4 v(xh2.xota.cm1s)=0.4 v(xh2.xota.c1a)=0.2 v(xh2.xota.c1b)=0.2
 .nodeset v(xh2.xota.vb6)=0.75 v(xh2.xota.cmsense)=0.75 v(xh2.xota.cmgate)=0.75 v(xh2.xota.tail)=0.8
+
+* latch states
+* These nodesets guide each set-reset latch toward a held state. Without them the operating
+* point fails at slow_cold, and even with them the latches there end near mid-supply.
+.nodeset v(d2_0)=1 v(d2b_0)=0 v(d2_1)=1 v(d2b_1)=0 v(d2_2)=1 v(d2b_2)=0 v(d2_3)=1 v(d2b_3)=0
+.nodeset v(d2_4)=1 v(d2b_4)=0 v(d2_5)=1 v(d2b_5)=0 v(d2_6)=1 v(d2b_6)=0 v(d2_7)=1 v(d2b_7)=0
+.nodeset v(d2_8)=1 v(d2b_8)=0 v(d2_9)=1 v(d2b_9)=0 v(d2_10)=1 v(d2b_10)=0 v(d2_11)=1 v(d2b_11)=0
+.nodeset v(d2_12)=1 v(d2b_12)=0 v(d2_13)=1 v(d2b_13)=0 v(d2_14)=1 v(d2b_14)=0 v(d2_15)=1 v(d2b_15)=0
+.nodeset v(d3_0)=1 v(d3b_0)=0 v(d3_1)=1 v(d3b_1)=0 v(d3_2)=1 v(d3b_2)=0 v(d3_3)=1 v(d3b_3)=0
+.nodeset v(d3_4)=1 v(d3b_4)=0 v(d3_5)=1 v(d3b_5)=0 v(d3_6)=1 v(d3b_6)=0 v(d3_7)=1 v(d3b_7)=0
+.nodeset v(d3_8)=1 v(d3b_8)=0 v(d3_9)=1 v(d3b_9)=0 v(d3_10)=1 v(d3b_10)=0 v(d3_11)=1 v(d3b_11)=0
+.nodeset v(d3_12)=1 v(d3b_12)=0 v(d3_13)=1 v(d3b_13)=0 v(d3_14)=1 v(d3b_14)=0
 
 * loop breaks
 * Each probe source sits across the rsil link that separates the returning side (summing

@@ -16,9 +16,11 @@ xtrnn botn track inn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 xtrnp botn trackb inn inn sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches xtrpp
 
 * bottom plates to the taps once sampled
-xsepn botp settle refp vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ low and equal resistance on both sides, so the strobe's common-mode kick stays common mode
-xsepp botp settleb refp refp sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 2.5 times the NMOS, so the two carry alike about vcm
-xsenn botn settle refn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xsepn
+* A 4 um NMOS beside the 10 um PMOS pulled every tap down by 10 mV as the switches closed,
+* and 4.7 mV of it was left at the strobe.
+xsepn botp settle refp vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ low resistance, so little of the strobe's kick reaches the gates
+xsepp botp settleb refp refp sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ as wide as the NMOS, so their gate charge cancels on the tap
+xsenn botn settle refn vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ matches xsepn
 xsenp botn settleb refn refn sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ matches xsepp
 
 * top plates to the bias while tracking

@@ -45,16 +45,16 @@ xsr1b o1b phi1 cm1s vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u p
 xsr1c o1a phi1 o1b vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * second stage
-* About 40 uA at the sinks' VGS (27 uA at slow_cold), shorter than the sinks to keep the second
-* pole high
-xm5p outp o1a vss vss sg13_lv_nmos w=9.04u l=1u ng=4 as=3.84p ad=3.84p ps=25.98u pd=25.98u
-xm5n outn o1b vss vss sg13_lv_nmos w=9.04u l=1u ng=4 as=3.84p ad=3.84p ps=25.98u pd=25.98u
-* four 8 um fingers, gate from the CMFB
-xm6p outp cmgate vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=6.8p ad=6.8p ps=41.7u pd=41.7u
-xm6n outn cmgate vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=6.8p ad=6.8p ps=41.7u pd=41.7u
+* About 60 uA at the sinks' VGS (40 uA at slow_cold), shorter than the sinks to keep the second
+* pole high. Sixteen comparators add 2.6 pF a side, which with four fingers left 59.9 deg at slow_cold.
+xm5p outp o1a vss vss sg13_lv_nmos w=13.56u l=1u ng=6 as=5.76p ad=5.76p ps=38.97u pd=38.97u
+xm5n outn o1b vss vss sg13_lv_nmos w=13.56u l=1u ng=6 as=5.76p ad=5.76p ps=38.97u pd=38.97u
+* six 8 um fingers, gate from the CMFB
+xm6p outp cmgate vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6 as=10.2p ad=10.2p ps=62.55u pd=62.55u
+xm6n outn cmgate vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6 as=10.2p ad=10.2p ps=62.55u pd=62.55u
 
 * second-stage replica
-* A quarter of one output branch, its NMOS gate on the first-stage CMFB node. In phi1 that node
+* A sixth of one output branch, its NMOS gate on the first-stage CMFB node. In phi1 that node
 * is the first-stage output, so vb6 is the PMOS gate voltage that matches the NMOS driver at
 * every corner, and it resets the output CMFB. Same finger widths as the output branch
 xm5r vb6 cm1 vss vss sg13_lv_nmos w=2.26u l=1u as=0.77p ad=0.77p ps=5.2u pd=5.2u

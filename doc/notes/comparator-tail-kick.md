@@ -10,7 +10,7 @@ A short copy of the bench with the input held at the outer threshold showed both
 
 ## Fix
 
-The tail is 1.5 um by 0.4 um, so it rises over about 0.5 ns and the kick current is a fifth of what it was, and the settle switches are 4 um NMOS and 10 um PMOS, so their resistance is low and nearly equal at both taps. Nominal offsets are then 0.55 mV (outer) and -0.10 mV (inner) at typical, and every corner decides 1 mV within 3 ns. The kick still leaves -2.6 mV at the outer and -16 mV at the inner taps at slow_cold, where neither switch device conducts well near 0.6 V from 1.08 V (see `comparator-offset.md`, attempt 3).
+The tail is 1.5 um by 0.4 um, so it rises over about 0.5 ns and the kick current is a fifth of what it was, and the settle switches are wider, so their resistance is low at both taps. With 4 um NMOS and 10 um PMOS settle switches the nominal offsets were -0.26 mV (outer) and -0.15 mV (inner) at typical, and every corner decided 1 mV within 3 ns. The settle switches later became 10 um and 10 um for the ladder's sake (see `comparator-array-taps.md`), which moved the outer offset to 2.6 mV at typical.
 
 | Variant (typical) | Outer offset (mV) | Inner offset (mV) | Decision (ns) |
 |---|---|---|---|
@@ -18,6 +18,8 @@ The tail is 1.5 um by 0.4 um, so it rises over about 0.5 ns and the kick current
 | Tail 4/0.13, settle 2/5 | -7.0 | -4.7 | 1.0 |
 | Tail 4/0.13, settle 2/5, dummies 6 um | -4.5 | -2.8 | 1.0 |
 | Tail 1/0.5, settle 2/5 | 0.04 | -0.55 | 2.1 |
-| Tail 1.5/0.4, settle 4/10 | 0.55 | -0.10 | 1.7 |
+| Tail 1.5/0.4, settle 4/10, wells on vdd | 0.55 | -0.10 | 1.7 |
+| Tail 1.5/0.4, settle 4/10, wells on the driven side | -0.26 | -0.15 | 1.7 |
+| Tail 1.5/0.4, settle 10/10, wells on the driven side (kept) | 2.6 | 0.55 | 1.7 |
 
 The figures come from `signoff sim signoff/adc.toml comparator_offset --corner typical --samples 0` with each variant in place of `ip/comparator.sp`, run on 2026-12-21. The variants were not kept.

@@ -1,0 +1,25 @@
+# Comparator array: tap error at the strobe
+
+## Failure
+
+`comparator_array` at typical, with the sixteen stage-1 and fifteen flash comparators strobing together on one ladder, missed both of its rows with 4 um NMOS and 10 um PMOS settle switches. The ladder's worst tap was 4.7 mV from its settled value at the stage-1 strobe (row: at most 1 mV), and the outer stage-1 comparator's threshold lay 4.6 mV below its ideal value (row: at most 3 mV), against -0.26 mV for the same cell alone in `comparator_offset`. The inner comparator's threshold was 1.0 mV off.
+
+## Cause
+
+A copy of the testbench that writes the taps every nanosecond shows two disturbances in every phase 2. As the settle switches close, every tap falls (the centre tap by 10 mV), and it has recovered to -3.5 mV when the strobe comes 16 ns later. The ladder's slowest mode, 32 segments of 100 ohm with 1 pF a tap, decays with about 10 ns. The fall is the gate charge of the settle switches: the 10 um PMOS gate's falling edge and channel charge outweigh the 4 um NMOS, so every switch draws charge from its tap. At the strobe the 31 comparators' common-mode kick then lifts the taps by up to 25 mV for some tens of ns. The outer comparator also shares taps t1 and t31 with the comparator at the opposite threshold, which decides at once with a full-scale input and moves those two taps apart while the outer comparator still integrates.
+
+## Fix
+
+The settle switches are now 10 um NMOS and 10 um PMOS, so their gate charge cancels on the tap and the switch resistance stays low at both ends of the ladder. With them `comparator_array` gives a tap error of 0.73 mV and a threshold error of -2.78 mV for the outer comparator and 0.75 mV and -0.65 mV for the inner one at typical. The price is the cell's own offset at the outer taps without mismatch, 2.6 mV at typical and 3.9 mV at fast_cold, because only the PMOS conducts at 0.834 V and only the NMOS at 0.366 V, so the strobe's kick sees unequal resistances there.
+
+| Settle switches, NMOS and PMOS (typical) | Tap error (mV) | Outer offset alone (mV) |
+|---|---|---|
+| 4 um and 10 um | 4.7 | -0.26 |
+| 4 um and 10 um, ladder of 50 ohm and 2 pF a tap | 2.3 | -0.26 |
+| 5 um and 7 um | 1.3 | 2.6 (4.5 at fast_cold) |
+| 6 um and 6 um | 0.40 | 4.2 (6.7 at fast_cold) |
+| 10 um and 10 um (kept) | 0.71 | 2.6 (3.9 at fast_cold) |
+
+The whole array testbench with the 10 um switches stopped at a strobe with a too small time step, with and without gmin, KLU or supply decoupling. Allowing 200 Newton iterations a time point (`itl4`) let it run through, so the project's simulation options now carry `itl4=200`.
+
+The tap errors in the table come from a three-conversion copy of `benches/comparator_array.sp` (outer target), the offsets from `comparator_offset` without mismatch, and the kept figures from the whole testbench, each variant in place of `ip/comparator.sp`, run on 2026-12-21. The other variants were not kept.
