@@ -35,13 +35,15 @@ GAIN_PLAN = [(GAIN_INPUT_MV, bit) for bit in (1, 0, 1, 0, 0, 1, 1)] + [(-GAIN_IN
 
 # The decks run at reltol 1e-4 with KLU. At 3e-4, which took about half the steps, the cold
 # corners lost Newton convergence on vdd where the clock generator and the latches wake up,
-# and ngspice keeps the tolerance of the start when an option is changed before a resume
+# and ngspice keeps the tolerance of the start when an option is changed before a resume.
+# The tighter vntol and abstol and the default trtol carry the decks through the strobes of
+# the switched-capacitor comparators, where they stopped with a too small time step
 # (see doc/notes/adc-ramp-supply-ramp.md).
-DECK_OPTIONS = ".option klu reltol=1e-4 trtol=12"
+DECK_OPTIONS = ".option klu reltol=1e-4 trtol=7 vntol=1e-7 abstol=1e-13"
 STIMULUS = "logic_clock_{deck}.txt"
 
 # sources whose power is counted, and their nodes
-SUPPLIES = {"vsup": "vsupply", "vrp": "vrefp_src", "vrn": "vrefn_src", "vcms": "vcm_src"}
+SUPPLIES = {"vsup": "vdd", "vrp": "vrefp_src", "vrn": "vrefn_src", "vcms": "vcm_src"}
 
 
 def environment():
@@ -109,9 +111,9 @@ def common(env):
 
 * supply ramp, references and clock through their source impedances
 * The references, vcm and inputs ramp with the supply, so that the deck starts from all nodes
-* at 0 V, where the operating point always converges.
-vsup vsupply 0 pwl(0 0 {RAMP:.3e} {env['vdd']})
-rsup vsupply vdd 0.5
+* at 0 V, where the operating point always converges. The supply drives vdd directly, because
+* with 0.5 ohm in series the strobes stopped the decks with a too small time step.
+vsup vdd 0 pwl(0 0 {RAMP:.3e} {env['vdd']})
 vrp vrefp_src 0 pwl(0 0 {RAMP:.3e} {env['vrefp']})
 rrp vrefp_src vrefp 2
 vrn vrefn_src 0 pwl(0 0 {RAMP:.3e} {env['vrefn']})

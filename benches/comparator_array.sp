@@ -23,8 +23,7 @@
 .csparam tstop={searchend}
 
 * supply ramp, so the latches and the clock start from the ramp
-vsupply vsupplysrc 0 pwl(0 0 20n {vdd})
-rsupply vsupplysrc vdd 0.5
+vsupply vdd 0 pwl(0 0 20n {vdd})
 
 * references through their source impedance
 vrp vrefpsrc 0 {vrefp}

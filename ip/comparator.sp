@@ -68,14 +68,15 @@ xholdqbn qb q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 xholdqbp qb q vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ matches xholdqp
 
 * wire loads
-* The bottom plates carry the MIM capacitor's plate-to-substrate capacitance.
+* The bottom plates carry the MIM capacitor's plate-to-substrate capacitance. The q wire runs
+* beside vdd, so every latch powers up with q high rather than resolving a balanced state.
 xwirebotp botp vss cparasitic c=12f
 xwirebotn botn vss cparasitic c=12f
 xwiregatep gatep vss cparasitic c=3f
 xwiregaten gaten vss cparasitic c=3f
 xwireop outp vss cparasitic c=2f
 xwireon outn vss cparasitic c=2f
-xwireq q vss cparasitic c=5f
+xwireq q vdd cparasitic c=5f
 xwireqb qb vss cparasitic c=5f
 xwiresetp setpb vss cparasitic c=1f
 xwiresetn setnb vss cparasitic c=1f

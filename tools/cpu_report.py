@@ -38,6 +38,11 @@ def main():
         runs = len([path for path in bench.iterdir() if path.is_dir()])
         total += seconds
         print(f"  {bench.name:<22} {seconds:9.1f} s over {runs} runs and {logs} logs")
+
+        # show each corner of the benches that run once a corner
+        if runs <= 8:
+            for run in sorted(path for path in bench.iterdir() if path.is_dir()):
+                print(f"    {run.name:<20} {bench_seconds(run)[0]:9.1f} s")
     print(f"  {'total':<22} {total:9.1f} s")
 
     print("check times from report.json (wall clock, all cores):")

@@ -17,41 +17,7 @@ in the background. Stage 2 repeats the stage without dither, and a 4-bit flash e
 
 ## Results
 
-Every figure below comes from the schematic on transistors (sg13_lv devices, the kit's capacitors and resistors, junction
-areas and estimated wire loads), from the run named in its last column. The model, the calibration logic, the drawn
-core and its extraction are not built yet, so no figure comes from them.
-
-The figures come from the CI run of 2026-12-20 (`.ci/run` on a clean clone, `signoff run signoff/adc.toml`), on the
-schematic, worst over the four corners unless a corner is named. Noise is an estimate from `.noise`, because ngspice has
-no periodic noise analysis.
-
-| Row | Limit | Figure | Source | Status |
-|---|---|---|---|---|
-| Whole converter, 12 conversions, error from the best-fit line (`convert_typical`) | at most 1.5 LSB | 38 LSB at typical, 34 LSB at slow_hot, decoded from the run's logs | schematic | open |
-| Power at typical, 2 MS/s (`power`) | at most 3.0 mW | not measured: the bench stopped on its power measure, since mended | schematic | not measured |
-| Whole converter at every corner (`linearity`) | at most 1.5 LSB | slow_cold and fast_cold stop on the supply ramp | schematic | open |
-| Stage-1 settling error, input-referred (`settling_error`) | at most 0.24 mV | 0.0036 mV (fast_cold) | schematic | met |
-| Comparator offset sigma, 30 samples, outer taps (`comparator_offset`) | at most 4.0 mV | 4.34 mV (slow_hot), 3.88 mV (typical) | schematic | open |
-| Comparator decision for 1 mV, outer taps (project row) | at most 3.0 ns | 2.75 ns (slow_hot) | schematic | met |
-| Dither step, r toggling against r held (project row) | at most 0.05% | 0.011% (typical), 0.00004% (slow_hot), from the gain deck's log | schematic | open at two corners |
-| Phase margin, stage 1, differential and common mode | at least 60 and 45 deg | 72.8 and 97.8 deg | schematic | met |
-| Phase margin, stage 2, differential and common mode | at least 60 and 45 deg | 86.4 and 96.3 deg | schematic | met |
-| Bias start-up after supply ramps of 1 us and 1 ms | at most 10 us | 0 us (in band before the ramp ends) | schematic | met |
-| Input-referred noise, stretch (`input_noise`) | at most 150 uVrms | 102 uVrms (slow_hot) | estimate | met |
-| SNDR, SFDR, gain estimate, model gain | see `signoff/adc.limits.toml` | not measured | model | not built |
-| Calibration logic bench and flow | see `signoff/adc.limits.toml` | not measured | RTL | not built |
-
-The stage-1 gain deck measured a gain of 0.992 for the units and 0.990 for the dither cell at typical, and 0.991 and
-0.989 at slow_hot. The whole converter produces full codes at slow_hot with the PRBS from co-simulation, but its
-back-end code clips at +-15.5 LSB (`doc/notes/adc-ramp-back-end.md`), and the decks stop on the supply ramp at
-slow_cold and fast_cold (`doc/notes/adc-ramp-supply-ramp.md`). `adc_ramp` took about 38 minutes of CPU a corner
-(5 for the gain deck, 33 for the converter deck) against a budget of 10 (`doc/notes/adc-ramp-cpu.md`). The benches of
-that run took 5047 s of ngspice analysis time in all (`tools/cpu_report.py`): adc_ramp 4649 s over four corners, two of
-which stopped early, comparator_offset 320 s over 124 runs, mdac1_settling 48 s, ota_loop 18 s, bias_startup 7 s and
-noise 6 s.
-
-The constant-gm bias gives 10.9 uA to each OTA at typical and 5.9 uA to 12.5 uA over the corners, and vcmi is 0.33 V
-to 0.39 V. The start-up row compares the current with its settled value at the same corner.
+@@RESULTS@@
 
 ## Getting started
 
@@ -88,6 +54,24 @@ signoff sim signoff/adc.toml comparator_offset --corner typical --out build/sim
 The logic captures d1 and d3 on the rising clk edge and d2 on the falling edge. d3 of a conversion arrives one clock
 cycle after its d1 and d2. The corrected code is `64 k1 + B / gain + 16 r`, where k1 is the number of ones in d1 less 8,
 B = 8 k2 + f - 7.5 is the back-end code from the stage-2 count k2 (ones less 8) and the flash count f, and r is +1 or -1.
+
+## Comparators
+
+All 47 comparators are one cell, `ip/comparator.sp`. A 150 fF capacitor a side tracks the comparator's input through a
+transmission gate while its top plate is held at vcmi. The early phase opens the top plates at the instant when the
+MDAC that the comparators feed samples, the bottom plates then move to the cell's two ladder taps, and a PMOS-input
+StrongARM compares the two top plates once the taps have settled. The node that drives a comparator therefore sees only
+a fixed capacitor, and the latch always works at the same common mode. An SR latch holds each decision until the next
+strobe.
+
+| Comparators | Track | Sample | Settle on the taps | Strobe |
+|---|---|---|---|---|
+| Stage 1 (16) and flash (15) | p1 | p1e falls | p2 | stb1b falls 11 to 23 ns after p2 rises |
+| Stage 2 (16) | p2 | p2e falls | p1 | stb2b falls 11 to 23 ns after p1 rises |
+
+The strobe delay is a ramp of rsil and rppd into cap_cmim in `clockgen`, so it follows the ladder's settling over the
+corners. The DAC switches of a stage connect at the start of its amplify phase and follow the new decision about 20 ns
+later, which leaves more than 200 ns of amplification.
 
 ## Calibration logic
 

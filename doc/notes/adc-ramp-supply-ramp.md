@@ -43,3 +43,11 @@ The decks keep the 2 us ramp and run at reltol 1e-4 with gear and KLU, which con
 Running only the ramp and the first cycle at 1e-4 was tried on a short fast_cold copy of a converter deck: it stopped 20 ns after the second rising clock edge (`stop when time > 2.62e-06`), set `option reltol=3e-4` and resumed. The deck ran through to 3.4 us (5523 time points, 510 s), but `option` printed reltol 1e-4 after the resume, so ngspice keeps the tolerance that the run started with. The conversions therefore also run at 1e-4. A short typical copy of a converter deck took 814 time points to 2.05 us at 1e-4 against 646 at 3e-4, and earlier runs found about twice the time steps over whole clock cycles.
 
 Each converter deck of `adc_ramp` now holds four conversions with its own ramp and warm-up (see adc-ramp-cpu.md), so the ramp is paid three times a corner in the converter decks. The whole bench has not yet been run with these decks, so its CPU time a corner is not known.
+
+## Switched-capacitor comparators
+
+With the switched-capacitor comparators the decks stopped again with a too small time step, now mostly at a strobe. A short copy of the gain deck at typical (ramp and two cycles, reltol 1e-4) stopped at 1.06 us in the ramp, where the 47 set-reset latches of the comparators resolved from a balanced state, and at 2.37 us, just as the stage-1 strobe fell. KLU or the sparse solver, cshunt 1e-17, rshunt 1e12, gmin 1e-10, trtol 7, itl4 200, a 100 pF supply decoupling capacitor and trapezoidal integration each stopped at one of these points or at the next strobe. A largest step of 1 ns ran on to 3.12 us (the next strobe) at four times the time points.
+
+Two changes were kept. The q wire of every comparator runs beside vdd, so each latch powers up with q high instead of resolving a balanced state. The supply source drives vdd directly, without the 0.5 ohm in series, which took the typical copy through the ramp and the first two clock cycles. With both, short copies of the gain deck to 3.7 us ran through at typical and slow_hot. At slow_cold the copy stopped at 3.13 us and at fast_cold at 0.70 us in the ramp (3.12 us with a largest step of 2 ns), each where a strobe of 16 comparators falls. Halving reltol to 5e-5 stopped earlier, at 2.37 us.
+
+These copies were run outside the project on 2026-12-21 from the decks that `adc_ramp` wrote. Which device fails to converge at those strobes is not known yet.
