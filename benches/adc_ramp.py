@@ -41,6 +41,7 @@ GAIN_PLAN = [(GAIN_INPUT_MV, bit) for bit in (1, 0, 1, 0, 0, 1, 1)] + [(-GAIN_IN
 # (see doc/notes/adc-ramp-supply-ramp.md).
 DECK_OPTIONS = ".option klu reltol=1e-4 trtol=7 vntol=1e-7 abstol=1e-13"
 STIMULUS = "logic_clock_{deck}.txt"
+RUNNING = {}
 
 # sources whose power is counted, and their nodes
 SUPPLIES = {"vsup": "vdd", "vrp": "vrefp_src", "vrn": "vrefn_src", "vcms": "vcm_src"}
@@ -270,7 +271,9 @@ def simulate(deck_text, name, folder):
     print(f"adc_ramp: running {name} deck", flush=True)
     with open(log, "w") as output:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        RUNNING[name] = process
         _, status, usage = os.wait4(process.pid, 0)
+        RUNNING.pop(name, None)
     process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     print(f"adc_ramp: {name} deck finished, exit {process.returncode}, {cpu:.1f} s of CPU", flush=True)
@@ -288,10 +291,20 @@ def parse(name, returncode, text):
 
 
 def run_all(decks, folder):
-    """Runs every deck concurrently; exits once all have ended if any of them failed."""
+    """Runs every deck concurrently, stops them all once one fails, and then exits."""
+    results, stopped = {}, False
     with concurrent.futures.ThreadPoolExecutor(max_workers=CONCURRENT) as pool:
-        futures = {name: pool.submit(simulate, text, name, folder) for name, text in decks.items()}
-        results = {name: future.result() for name, future in futures.items()}
+        futures = {pool.submit(simulate, text, name, folder): name for name, text in decks.items()}
+        for future in concurrent.futures.as_completed(futures):
+            name = futures[future]
+            results[name] = future.result()
+
+            # stop the other decks, because no figure can be formed without this one
+            if not stopped and parse(name, *results[name][:2])[1]:
+                stopped = True
+                for other, process in list(RUNNING.items()):
+                    print(f"adc_ramp: stopping {other}, because {name} failed", flush=True)
+                    process.terminate()
 
     # report CPU time, then every failure
     values, errors, total = {}, [], 0.0

@@ -34,3 +34,16 @@ The cell fails near the middle of the ladder. With the taps at 0.584 V and 0.616
 The PMOS input therefore cannot serve all 47 comparators from a 1.08 V supply. A cell that meets both ends of the ladder needs NMOS and PMOS input pairs, which would exceed the input capacitance and device budgets as sized here.
 
 An inner-tap decision check belongs beside comparator_offset before a third attempt, so that a cell that fails there cannot pass.
+
+## Attempt 3: switched-capacitor input and a PMOS StrongARM
+
+Met at every corner, and kept in `ip/comparator.sp`. A 150 fF cap_cmim a side tracks the input while its top plate is held at vcmi, the early phase samples it, the bottom plates then move to the two taps, and a PMOS-input StrongARM (inputs 8 um by 0.5 um, about 45 fF of gate each) compares the top plates. Near its threshold every comparator's gates sit at vcmi whatever its taps, so the outer and inner pairs see the same latch, and the inner-tap failure of attempt 2 is gone. The tail is weak (1.5 um by 0.4 um) to keep the strobe's kick on the floating gates small (see `comparator-tail-kick.md`).
+
+| Corner | Outer sigma (mV) | Inner sigma (mV) | Outer, nominal (mV) | Inner, nominal (mV) | Slowest decision for 1 mV (ns) |
+|---|---|---|---|---|---|
+| typical | 2.94 | 2.25 | 2.64 | 0.55 | 1.69 |
+| slow_hot | 2.45 | 2.04 | 0.94 | -0.13 | 2.84 |
+| slow_cold | 1.97 | 1.80 | 0.55 | -3.46 | 2.78 |
+| fast_cold | 3.74 | 2.71 | 3.95 | 0.36 | 1.10 |
+
+The sigmas are sample standard deviations of 30 mismatch samples, and the decision time is the slowest of the 30 samples at either tap pair. They come from the comparator_offset runs of the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit 03f09e2). The 3.0 mV design target is missed at fast_cold, where the inputs run at the highest current density. The nominal offsets come from the strobe's kick through the settle switches, whose resistances differ at the two outer taps.
