@@ -41,6 +41,7 @@ GAIN_PLAN = [(GAIN_INPUT_MV, bit) for bit in (1, 0, 1, 0, 0, 1, 1)] + [(-GAIN_IN
 # (see doc/notes/adc-ramp-supply-ramp.md).
 DECK_OPTIONS = ".option klu reltol=1e-4 trtol=7 vntol=1e-7 abstol=1e-13"
 STIMULUS = "logic_clock_{deck}.txt"
+LOGIC = "dither_source_{deck}.vvp"
 RUNNING = {}
 
 # sources whose power is counted, and their nodes
@@ -227,7 +228,7 @@ rinn inn_src vinn 50
 * from the analog clock, every edge event doubled the time steps around it.
 .model logic_clock d_source(input_file="{STIMULUS.format(deck=deck)}")
 .model to_analog dac_bridge(out_low=0 out_high={env['vdd']} t_rise=1n t_fall=1n)
-.model prbs_logic d_cosim simulation="ivlng" sim_args=["dither_source.vvp"]
+.model prbs_logic d_cosim simulation="ivlng" sim_args=["{LOGIC.format(deck=deck)}"]
 aclock [clk_d rst_d] logic_clock
 aprbs [clk_d rst_d] [r_d] prbs_logic
 abridge_out [r_d] [r_drv] to_analog
@@ -246,21 +247,26 @@ rusage time
 """
 
 
-def logic_stimulus(deck):
-    """Clock and reset of the logic: reset pulsed low, released during the ramp, then the clock edges.
-
-    The PRBS of every deck starts from the seed. Extra clock pulses during the ramp advance it
-    by the conversions of the decks before, so the 12 conversions see one unbroken sequence.
-    """
+def logic_stimulus():
+    """Clock and reset of the logic: reset pulsed low, released during the ramp, then the clock edges."""
     lines = ["* time clk rst_n", "0 0s 1s", "20e-9 0s 0s", f"{RAMP * 0.7:.4e} 0s 1s"]
-    for pulse in range(deck * DECK_CONVERSIONS):
-        start = RAMP * 0.75 + pulse * 10e-9
-        lines.append(f"{start:.5e} 1s 1s")
-        lines.append(f"{start + 5e-9:.5e} 0s 1s")
     for cycle in range(CONVERT_CYCLES + 1):
         lines.append(f"{clock_edge(cycle):.5e} 1s 1s")
         lines.append(f"{clock_edge(cycle) + PERIOD / 2:.5e} 0s 1s")
     return "\n".join(lines) + "\n"
+
+
+def build_logic(deck, folder):
+    """Compiles the PRBS for one deck, its seed advanced past the conversions of the decks before.
+
+    Extra clock pulses during the ramp did the same, but Icarus then saw time run backwards
+    whenever ngspice rejected a time step after one of them.
+    """
+    command = ["iverilog", "-g2012", f"-Pdither_source.SKIP={deck * DECK_CONVERSIONS}", "-o", LOGIC.format(deck=deck),
+               str(ROOT / "benches/cosim/dither_source.sv"), str(ROOT / "rtl/prbs.sv")]
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    if done.returncode != 0:
+        sys.exit(f"adc_ramp: iverilog failed for deck {deck}: {done.stderr.strip()}")
 
 
 def simulate(deck_text, name, folder):
@@ -365,19 +371,14 @@ def power(deck_values):
 def main():
     env = environment()
     folder = pathlib.Path(env["dir"])
-    vvp = ROOT / "build/cosim/dither_source.vvp"
-    if not vvp.exists():
-        sys.exit(f"adc_ramp: {vvp} is missing; run make rtl")
-    link = folder / "dither_source.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(vvp)
     vref = env["vrefp"] - env["vrefn"]
 
     # write the stimuli and run all decks
     count = -(-len(LEVELS_MV) // DECK_CONVERSIONS)
     decks = {"stage1_gain": gain_deck(env)}
     for deck in range(count):
-        (folder / STIMULUS.format(deck=deck)).write_text(logic_stimulus(deck))
+        (folder / STIMULUS.format(deck=deck)).write_text(logic_stimulus())
+        build_logic(deck, folder)
         decks[f"convert_{deck}"] = convert_deck(env, deck)
     values = run_all(decks, folder)
 

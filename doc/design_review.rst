@@ -62,8 +62,8 @@ names the test or run that covers it, and says where that test is not built or n
      - Serious
      - At most 10 minutes for each ``adc_ramp`` corner, 5 s for a comparator offset sample, and faults aimed at short
        benches.
-     - ``.ci/run`` prints each bench's CPU time and the total. Not met yet: ``adc_ramp`` took about 38 minutes of CPU
-       a corner in the CI run of 2026-12-20.
+     - ``.ci/run`` prints each bench's CPU time and the total. Not met: ``adc_ramp`` took 82 CPU-minutes at typical in
+       the CI run of 2026-12-21.
    * - Comparator offset, strobe skew and the OTA offset share the +-15.6 mV of redundancy.
      - Minor
      - Comparator target 3.0 mV, OTA offset sigma at most 1 mV, skew at most 2 ns.
@@ -89,25 +89,27 @@ names the test or run that covers it, and says where that test is not built or n
      - Every comparator samples its input on a 150 fF capacitor a side with the next MDAC's early phase, moves the
        bottom plates to its taps, and strobes once the taps have settled.
      - ``comparator_array`` (threshold error of an outer and an inner comparator with stage 1 and the flash switching
-       together, tap error at the strobe) and ``adc_ramp``.
+       together, tap error at the strobe) and ``adc_ramp``. Run in CI: met at typical, 0.06 mV and 0.17 mV over its
+       rows at other corners.
    * - ``ota_loop``, ``mdac1_settling`` and ``noise`` loaded stage 1 with 400 fF a side for sixteen comparators, a third
        to a sixth of their real input.
      - Serious
      - The benches instantiate the comparators, with their ladder and phases, as the load of each stage.
-     - ``ota_loop``, ``mdac1_settling`` and ``noise``.
+     - ``ota_loop``, ``mdac1_settling`` and ``noise``, run in CI. The OTA's second stage was widened by half for the
+       phase margin at slow_cold.
    * - Behind a 100 fF input capacitor an NMOS pair cannot reach 4 mV, because its gate capacitance attenuates the
        signal and multiplies every offset behind the capacitor.
      - Serious
      - A PMOS input pair at the top-plate bias vcmi behind 150 fF, with about 45 fF of gate.
      - ``comparator_offset`` with 30 samples a corner at the outer taps, and project rows on the inner taps
-       (``comparator_offset_inner``, ``comparator_decision_inner``).
+       (``comparator_offset_inner``, ``comparator_decision_inner``). Met in CI, 3.74 mV worst (fast_cold).
    * - No phase existed for a strobe delayed until the taps settle, and the window between tap settling (9 to 13 ns)
        and the decision needed by the DAC is narrow against an RC delay that spreads over the corners.
      - Serious
      - The strobe delay is a ramp of rsil and rppd into cap_cmim, so it follows the ladder's corners, and the DAC may
        switch up to 40 ns into its phase.
      - Project rows ``strobe_delay_min`` (at least 10 ns) and ``strobe_delay_max`` (at most 25 ns) on
-       ``clockgen_phases``, and ``comparator_array``'s tap error.
+       ``clockgen_phases``, met in CI, and ``comparator_array``'s tap error.
    * - A ``comparator_array`` of one stage misses the flash's charge on the shared ladder.
      - Serious
      - ``comparator_array`` strobes the sixteen stage-1 and the fifteen flash comparators together on one ladder.
@@ -116,7 +118,7 @@ names the test or run that covers it, and says where that test is not built or n
      - Serious
      - The budget is 30 CPU-minutes for each ``adc_ramp`` corner, the ramp may be as short as 0.5 us, and the
        converter deck is split into parallel decks with their own ramps.
-     - ``.ci/run`` prints each bench's CPU time and the total.
+     - ``.ci/run`` prints each bench's CPU time and the total. Not met: 82 CPU-minutes a corner at typical.
    * - A shared early phase does not align the sampling instants by itself, because the MDAC top plates track with
        about 1.4 ns and a small comparator input much faster. A 1.2 ns skew costs 3.8 mV at 1 MHz full scale.
      - Moderate

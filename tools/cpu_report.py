@@ -6,7 +6,7 @@ import pathlib
 import re
 import sys
 
-ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
+ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?)", re.M)
 
 
 def bench_seconds(bench):

@@ -23,8 +23,8 @@ The time-point counts and times come from short copies of the two converter deck
 
 The 12 conversions run in two converter decks of six conversions, each with its own supply ramp, one warm-up conversion and one closing cycle for the last flash code (`convert_0.sp` and `convert_1.sp` in the run folder). The two decks and the stage-1 gain deck run at the same time, three ngspice processes with one thread each, and take about as long as each other. `adc_ramp` prints the CPU time of each process and their sum as `cpu_s`, and it fails once all have ended if any of them failed.
 
-The PRBS of every deck starts from the seed of `benches/cosim/dither_source.sv`. During the ramp, after the reset is released, the logic clock of deck k gets 6k extra pulses, so the decks together see the same r sequence as one deck of 12 conversions. The pattern check counts transitions within a deck only, because consecutive conversions of two decks never follow each other in the circuit.
+The PRBS of deck k is compiled with its seed advanced by 6k clocks from the seed of `benches/cosim/dither_source.sv`, so the decks together see the same r sequence as one deck of 12 conversions. The pattern check counts transitions within a deck only, because consecutive conversions of two decks never follow each other in the circuit.
 
 Power is the signed sum of the power that each source delivers (vsup, vrp, vrn, vcms), averaged over the six whole clock cycles of the recorded conversions in each deck and then over the decks. A source that sinks current subtracts its share. `adc_ramp` prints each share as `power_<source>_mw` beside `power_mw`.
 
-A short copy with one deck of four conversions at typical and reltol 1e-4 took 1381 s of CPU on 2026-12-21 (run folder `build/sim-gear-typical`, not kept), about 230 s a clock cycle with the switched-capacitor comparators. A corner of `adc_ramp` therefore takes about 100 CPU-minutes, against the 30-minute budget, and three processes at once bring its wall time down to that of the gain deck. Where the time steps go was counted on a two-cycle copy at reltol 3e-4: each clock edge costs about 530 time steps, most of them in the clock generator's RC ramps and squaring inverters (about 900 of 2300 steps after the ramp), then in the comparators' decisions.
+A short copy with one deck of four conversions at typical and reltol 1e-4 took 1381 s of CPU on 2026-12-21 (run folder `build/sim-gear-typical`, not kept), about 230 s a clock cycle with the switched-capacitor comparators. In the CI run of 2026-12-21 (clean clone of commit 03f09e2) a corner of `adc_ramp` took 82 CPU-minutes at typical and 78 at slow_hot by the processes' own accounting (`cpu_s`), against the 30-minute budget, and three processes at once bring its wall time down to that of the slowest deck, about 33 minutes on an idle core. The budget is missed. ngspice's own analysis time, which `tools/cpu_report.py` sums, counts elapsed time and read 124 minutes at typical on the loaded machine. Where the time steps go was counted on a two-cycle copy at reltol 3e-4: each clock edge costs about 530 time steps, most of them in the clock generator's RC ramps and squaring inverters (about 900 of 2300 steps after the ramp), then in the comparators' decisions.

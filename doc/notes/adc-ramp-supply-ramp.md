@@ -50,6 +50,8 @@ With the switched-capacitor comparators the decks stopped again with a too small
 
 Two changes were kept. The q wire of every comparator runs beside vdd, so each latch powers up with q high instead of resolving a balanced state. The supply source drives vdd directly, without the 0.5 ohm in series, which took the typical copy through the ramp and the first two clock cycles. With both, short copies of the gain deck to 3.7 us ran through at typical and slow_hot. At slow_cold the copy stopped at 3.13 us and at fast_cold at 0.70 us in the ramp (3.12 us with a largest step of 2 ns), each where a strobe of 16 comparators falls. Halving reltol to 5e-5 stopped earlier, at 2.37 us.
 
-On the fast_cold copy with a largest step of 2 ns, which stopped at 3.12 us, three settings ran through to 3.3 us: vntol 1e-7 with abstol 1e-13 (3345 time points), trtol 7 (3743) and backward Euler (9438). Halving reltol did not help, so the failures come from time points accepted with too loose a Newton tolerance rather than from too long steps. The decks now run with vntol 1e-7, abstol 1e-13 and trtol 7 at their 5 ns largest step. That combination was not run on a short copy before the CI run of 2026-12-21, which is the first whole run with it.
+On the fast_cold copy with a largest step of 2 ns, which stopped at 3.12 us, three settings ran through to 3.3 us: vntol 1e-7 with abstol 1e-13 (3345 time points), trtol 7 (3743) and backward Euler (9438). Halving reltol did not help, so the failures come from time points accepted with too loose a Newton tolerance rather than from too long steps. The decks now run with vntol 1e-7, abstol 1e-13 and trtol 7 at their 5 ns largest step. In the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit 03f09e2), the first whole run with them, every deck ran through at typical and slow_hot, but the gain deck still stopped in the ramp at slow_cold (1.45 us) and fast_cold (0.70 us). The ramp at the cold corners is not mended. The next step is to hold the largest step near 1 ns through the ramp alone (a PWL corner every nanosecond on the supply), because a 2 ns largest step took the fast_cold copy through the ramp.
+
+The same run found a second fault in the converter deck that held conversions 6 to 11. Its PRBS was advanced by six extra logic clock pulses during the ramp, and whenever ngspice rejected a time step just after one of them, the Icarus shim reported a time reversal, which voids the deck. Each deck's PRBS is now compiled with its seed advanced by the conversions of the decks before (`-Pdither_source.SKIP`), so no logic event falls in the ramp.
 
 These copies were run outside the project on 2026-12-21 from the decks that `adc_ramp` wrote. Which device fails to converge at those strobes is not known.
