@@ -25,8 +25,8 @@ xsenp botn settleb refn refn sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68
 
 * top plates to the bias while tracking
 * The top switch sets the tracking time constant, so it is long and narrow to match the MDAC top plates (1.4 ns).
-xtopp gatep sample bias vss sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xtopn gaten sample bias vss sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xtopp gatep sample bias vss sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ about 10 kohm at vcmi with the 150 fF plate
+xtopn gaten sample bias vss sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ matches xtopp
 
 * tail
 * The floating top plates take the tail's kick through the input devices. A fast tail put
