@@ -40,7 +40,7 @@ GAIN_PLAN = [(GAIN_INPUT_MV, bit) for bit in (1, 0, 1, 0, 0, 1, 1)] + [(-GAIN_IN
 # the switched-capacitor comparators, where they stopped with a too small time step
 # (see doc/notes/adc-ramp-supply-ramp.md).
 DECK_OPTIONS = ".option klu reltol=1e-4 trtol=7 vntol=1e-7 abstol=1e-13"
-STIMULUS = "logic_clock_{deck}.txt"
+STIMULUS = "logic_clock.txt"
 LOGIC = "dither_source_{deck}.vvp"
 RUNNING = {}
 
@@ -226,7 +226,7 @@ rinn inn_src vinn 50
 * PRBS from the calibration RTL in Icarus, reset released during the supply ramp
 * The logic's clock and reset come from a digital stimulus on the bench clock's edges. Bridged
 * from the analog clock, every edge event doubled the time steps around it.
-.model logic_clock d_source(input_file="{STIMULUS.format(deck=deck)}")
+.model logic_clock d_source(input_file="{STIMULUS}")
 .model to_analog dac_bridge(out_low=0 out_high={env['vdd']} t_rise=1n t_fall=1n)
 .model prbs_logic d_cosim simulation="ivlng" sim_args=["{LOGIC.format(deck=deck)}"]
 aclock [clk_d rst_d] logic_clock
@@ -376,8 +376,8 @@ def main():
     # write the stimuli and run all decks
     count = -(-len(LEVELS_MV) // DECK_CONVERSIONS)
     decks = {"stage1_gain": gain_deck(env)}
+    (folder / STIMULUS).write_text(logic_stimulus())
     for deck in range(count):
-        (folder / STIMULUS.format(deck=deck)).write_text(logic_stimulus())
         build_logic(deck, folder)
         decks[f"convert_{deck}"] = convert_deck(env, deck)
     values = run_all(decks, folder)
