@@ -15,6 +15,10 @@ from measure import gain, rampfit  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD = 500e-9
 RAMP = 2e-6
+# The supply's PWL has a corner every nanosecond through the ramp, which holds ngspice's step
+# there to 1 ns: with its 5 ns largest step the gain deck lost convergence in the ramp at
+# slow_cold and fast_cold (see doc/notes/adc-ramp-supply-ramp.md). The conversions keep 5 ns.
+RAMP_STEP = 1e-9
 LSB = 1.0 / 1024
 UNITS, FLASH = 16, 15
 
@@ -101,6 +105,12 @@ def convert_instances():
     return f"xadc vinp vinn vrefp vrefn vcm clk dither {' '.join(convert_ports())} vdd vss adc"
 
 
+def supply_ramp(vdd):
+    """PWL pairs of a linear ramp from 0 V to vdd with a corner every RAMP_STEP."""
+    points = round(RAMP / RAMP_STEP)
+    return " ".join(f"{k * RAMP_STEP:.4e} {vdd * k / points:.6f}" for k in range(points + 1))
+
+
 def common(env):
     return f"""* models, corner and cells
 .include {env['header']}
@@ -115,7 +125,7 @@ def common(env):
 * The references, vcm and inputs ramp with the supply, so that the deck starts from all nodes
 * at 0 V, where the operating point always converges. The supply drives vdd directly, because
 * with 0.5 ohm in series the strobes stopped the decks with a too small time step.
-vsup vdd 0 pwl(0 0 {RAMP:.3e} {env['vdd']})
+vsup vdd 0 pwl({supply_ramp(env['vdd'])})
 vrp vrefp_src 0 pwl(0 0 {RAMP:.3e} {env['vrefp']})
 rrp vrefp_src vrefp 2
 vrn vrefn_src 0 pwl(0 0 {RAMP:.3e} {env['vrefn']})

@@ -25,21 +25,21 @@ vcomp vddcomp 0 {vdd}
 * top-plate bias from the bias cell, its OTA sinks on the supply
 xbias vdd vdd vcmi vdd 0 bias
 
-* outer taps as the ladder shows them, 100 ohm and 1 pF of decoupling
+* outer taps as the ladder shows them, 50 ohm and 2 pF of decoupling
 vtap31 tap31src 0 {vrefn+31*(vrefp-vrefn)/32}
 vtap1 tap1src 0 {vrefn+(vrefp-vrefn)/32}
-rtap31 tap31src tap31 100
-rtap1 tap1src tap1 100
-xdec31 tap31 0 cap_cmim w=25.8u l=25.8u
-xdec1 tap1 0 cap_cmim w=25.8u l=25.8u
+rtap31 tap31src tap31 50
+rtap1 tap1src tap1 50
+xdec31 tap31 0 cap_cmim w=36.5u l=36.5u
+xdec1 tap1 0 cap_cmim w=36.5u l=36.5u
 
 * inner taps, threshold 31.25 mV
 vtap17 tap17src 0 {vrefn+17*(vrefp-vrefn)/32}
 vtap15 tap15src 0 {vrefn+15*(vrefp-vrefn)/32}
-rtap17 tap17src tap17 100
-rtap15 tap15src tap15 100
-xdec17 tap17 0 cap_cmim w=25.8u l=25.8u
-xdec15 tap15 0 cap_cmim w=25.8u l=25.8u
+rtap17 tap17src tap17 50
+rtap15 tap15src tap15 50
+xdec17 tap17 0 cap_cmim w=36.5u l=36.5u
+xdec15 tap15 0 cap_cmim w=36.5u l=36.5u
 
 * phases through kit inverters
 vtracksrc trackin 0 pulse({vdd} 0 21n 200p 200p 19n {period})

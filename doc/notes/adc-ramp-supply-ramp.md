@@ -55,3 +55,16 @@ On the fast_cold copy with a largest step of 2 ns, which stopped at 3.12 us, thr
 The same run found a second fault in the converter deck that held conversions 6 to 11. Its PRBS was advanced by six extra logic clock pulses during the ramp, and whenever ngspice rejected a time step just after one of them, the Icarus shim reported a time reversal, which voids the deck. Each deck's PRBS is now compiled with its seed advanced by the conversions of the decks before (`-Pdither_source.SKIP`), so no logic event falls in the ramp.
 
 These copies were run outside the project on 2026-12-21 from the decks that `adc_ramp` wrote. Which device fails to converge at those strobes is not known.
+
+## A corner every nanosecond through the ramp
+
+The supply's PWL now has a corner every nanosecond through the 2 us ramp, which holds the time step there to at most 1 ns and leaves the 5 ns largest step for the conversions. Short copies (ramp and one clock cycle, to 3.0 us) of the gain deck and of the first converter deck, written by `adc_ramp` at commit dd9e927 with this PWL put in by hand, ran through at both cold corners on 2026-12-21:
+
+| Corner | Deck | Stop | Result | ngspice analysis time (s) |
+|---|---|---|---|---|
+| slow_cold | gain | 3.0 us | runs through | 727 |
+| fast_cold | gain | 3.0 us | runs through | 725 |
+| slow_cold | converter deck 0 | 3.0 us | runs through | 1205 |
+| fast_cold | converter deck 0 | 3.0 us | runs through | 1132 |
+
+Four copies ran at once on the machine, so the times are elapsed times of shared cores. `adc_ramp` now writes this PWL (`RAMP_STEP`).

@@ -8,6 +8,22 @@ In the CI run of 2026-12-21 (clean clone of commit 03f09e2) the stage-1 gain dec
 
 Not found yet. The row guards the residue that stage 2 samples against the moment r changes, and the switched-capacitor comparators changed two things near that moment: the sixteen stage-2 comparators now track the stage-1 output through their own capacitors and release it at p2e, and the strobes come 11 to 23 ns after their phase. The next step is a short copy of the gain deck that saves the stage-1 output, the r latch output and the stage-2 sampling instant for a toggled and a held conversion.
 
+## Residues read again
+
+The residues of the gain deck at typical in the CI run of 2026-12-21 (clean clone of commit 0286dea, `stage1_gain.log`), all with the input at +10 mV, read by the r of each conversion, the r before it and the r after it:
+
+| Conversion | r | r before | r after | Residue at the fall of p2 (V) | Counted as |
+|---|---|---|---|---|---|
+| 0 | 1 | ramp | 0 | -0.0448509 | not counted (first) |
+| 1 | 0 | 1 | 1 | 0.2050647 | toggled |
+| 2 | 1 | 0 | 0 | -0.0448181 | toggled |
+| 3 | 0 | 1 | 0 | 0.2052874 | held |
+| 4 | 0 | 0 | 1 | 0.2051102 | toggled |
+| 5 | 1 | 0 | 1 | -0.0448181 | held |
+| 6 | 1 | 1 | 0 | -0.0448629 | toggled |
+
+The residue is read at the node when p2 falls, 1.7 ns after the clock edge, while the next r reaches the dither input 5 ns after it, so the next r cannot move the value that the deck reads. The two conversions with r = 1 after r = 0 agree to 0.1 uV whatever r follows. What differs is the r before: after r = 1 the residue with r = 1 is 45 uV lower, and the two residues with r = 0 after r = 1 differ from each other by 0.22 mV (conversions 1 and 3). The difference that the row reports therefore comes from what the conversions before left behind, or from the deck's numerical accuracy (reltol 1e-4 allows about 60 uV on a node near 0.6 V), and not from r changing as stage 2 samples. One held conversion a side gives the row no averaging: a scatter of 0.1 mV in one residue is 0.04% of the 0.25 V dither step. Which of the two it is has not been run.
+
 ## Fix
 
 Not mended. The row stays in `signoff/pending` with its figures.

@@ -1,0 +1,24 @@
+# Reference decoupling: decks stopping on vrefp at a strobe
+
+## Failure
+
+With the supply ramp mended (a corner every nanosecond, see adc-ramp-supply-ramp.md), the stage-1 gain deck of `adc_ramp` at fast_cold ran through the ramp and stopped at 4.116 us with "Timestep too small ... trouble with node vrefp", 16 ns after a rising clock edge, where the sixteen stage-2 comparators strobe and the stage-2 DAC switches follow their decisions. The new `comparator_array_hold` deck stopped the same way on vrefp at typical: at 1.22 us (a stage-2 strobe, without KLU and the converter decks' tolerances), at 17.8 ns in its 20 ns supply ramp when the references ramped with the supply, and at 2.42 us (a stage-2 strobe) with a 200 ns ramp. After the ladder's segments were halved to 50 ohm (comparator-array-taps.md), `comparator_array` at typical, which holds no DAC at all, stopped on vrefp at 4.47 us and `comparator_array_hold` at 0.97 us.
+
+## Cause
+
+vrefp and vrefn reached the circuit through the bench's 2 ohm with only the wires' 40 fF on them, a time constant of about 80 fs. Every strobe and every DAC decision draws a current step from them, through the ladder and the DAC switch inverters, so the node moved faster than any time step that the truncation-error control allowed. A lower-resistance ladder couples the comparators' kick more strongly to vrefp, which is why the array decks began to stop once the ladder was halved. Which device's current fails to converge was not found.
+
+## Runs
+
+Short copies of the fast_cold gain deck (commit dd9e927 with the 1 ns ramp, to 4.3 us), four at once on 2026-12-21, ngspice analysis time as elapsed time on shared cores:
+
+| Change | Result | Time (s) |
+|---|---|---|
+| largest step 2 ns in place of 5 ns | stops at 3.116 us on vrefp | 752 |
+| trapezoidal integration | stops at 3.615 us on vrefp | 782 |
+| trtol 1 in place of 7 | runs through | 1230 |
+| 150 pF cap_cmim from vrefp and from vrefn to vss | runs through | 970 |
+
+## Fix
+
+The ladder cell carries 60 pF of cap_cmim from each reference to vss at its ends, as a reference on a chip is decoupled where it is used. The local charge store also keeps the DAC's and the comparators' charge off the bench's reference. The tighter trtol was not taken, because it adds time steps everywhere while the decoupling is part of the circuit.
