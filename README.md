@@ -106,7 +106,11 @@ strobe.
 | Stage 2 (16) | p2 | p2e falls | p1 | stb2b falls 11 to 23 ns after p1 rises |
 
 The strobe delay is a ramp of rsil and rppd into cap_cmim in `clockgen`, so it follows the ladder's settling over the
-corners. The DAC switches of a stage connect at the start of its amplify phase and follow the new decision about 20 ns
+corners. The ladder (`ip/ladder.sp`) has 32 rsil segments of 50 ohm and 2 pF of cap_cmim on every tap, so the charge
+that the arriving and leaving bottom plates leave on a tap is small by the strobe, and 150 pF of cap_cmim from each
+reference to vss at its ends, which keeps the strobes' and the DAC's current steps off the references
+(`doc/notes/comparator-array-taps.md`, `doc/notes/reference-decoupling.md`). The ladder draws 312 uA from the
+references. The DAC switches of a stage connect at the start of its amplify phase and follow the new decision about 20 ns
 later, which leaves more than 200 ns of amplification.
 
 ## Calibration logic

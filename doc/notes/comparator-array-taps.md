@@ -23,3 +23,16 @@ The settle switches are now 10 um NMOS and 10 um PMOS, so their gate charge canc
 The whole array testbench with the 10 um switches stopped at a strobe with a too small time step, with and without gmin, KLU or supply decoupling. Allowing 200 Newton iterations a time point (`itl4`) let it run through, so the project's simulation options now carry `itl4=200`.
 
 The tap errors in the table come from a three-conversion copy of `benches/comparator_array.sp` (outer target), the offsets from `comparator_offset` without mismatch, and the kept figures from the whole testbench, each variant in place of `ip/comparator.sp`, run on 2026-12-21. The other variants were not kept.
+
+## Stage-2 strobe: the second case
+
+`comparator_array_hold` runs the whole converter (`ip/adc.sp`) with a search on the stage-1 input that puts the stage-1 residue on the threshold of a stage-2 comparator, so the stage-2 comparators sample the MDAC in hold with its real load while stage 1, the flash and both DACs switch. Its first run at typical (target 1, 1 pF a tap and 100 ohm segments, references at their values from the start, 2026-12-21) gave a threshold error of 0.11 mV but a tap error of 1.17 mV at the stage-2 strobe, against 1.0 mV. Every tap stood higher than 10 ns before the plates moved, 0.03 mV at the ends and 1.17 mV at the centre tap, the shape of charge spread over the whole ladder that its slowest mode (about 10 ns) had not yet carried away 16 ns after phase 1 began. In phase 1 the sixteen stage-2 comparators arrive on the taps while the sixteen stage-1 and fifteen flash comparators leave them. Because the taps of a pair move together, the threshold moved by far less than the taps.
+
+The ladder now has segments of 50 ohm (w=4u) and 2 pF a tap. The product of segment and tap capacitance, and so the ladder's settling and the strobe delay's replica, are unchanged, while the same charge lands on twice the capacitance. Runs at typical on 2026-12-21 (schematic, 60 pF of reference decoupling, see reference-decoupling.md):
+
+| Bench, target | Threshold error (mV) | Tap error (mV) | Before, 100 ohm and 1 pF |
+|---|---|---|---|
+| comparator_array, outer | 1.06 | 0.35 | 2.68 and 0.77 (CI run, commit 0286dea) |
+| comparator_array_hold, inner | 0.23 | 0.58 | 0.11 and 1.17 |
+
+The references now deliver 312 uA to the ladder in place of 156 uA, about 0.08 mW more. `comparator_offset` models its taps as 50 ohm and 2 pF to match; its figure without mismatch at typical is 2.65 mV at the outer taps and 0.55 mV at the inner ones (2.6 mV before).

@@ -10,4 +10,4 @@ Not found yet. The deck now carries the sixteen stage-2 comparators as the load 
 
 ## Fix
 
-Not mended. The next step is to give the latch outputs of the noise deck a DC path to their held state (for example a large resistor to a rail, which adds no noise at the stage-1 output) or to take the operating point from a short transient.
+No change was aimed at it. After the ladder was given 50 ohm segments, 2 pF a tap and 150 pF of decoupling on each reference (comparator-array-taps.md, reference-decoupling.md), the operating point converged at every corner in the CI run of 2026-12-21 on commit dce0e88: 77.0 uVrms at slow_cold, 83.8 at fast_cold, 91.6 at typical and 99.3 at slow_hot, in 3 to 19 s of analysis each. Why the stiffer ladder helps the operating point was not studied, so the deck may fail again after another change. If it fails again, the next step is to give the latch outputs of the noise deck a DC path to their held state (for example a large resistor to a rail, which adds no noise at the stage-1 output) or to take the operating point from a short transient.

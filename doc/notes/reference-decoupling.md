@@ -22,3 +22,7 @@ Short copies of the fast_cold gain deck (commit dd9e927 with the 1 ns ramp, to 4
 ## Fix
 
 The ladder cell carries 60 pF of cap_cmim from each reference to vss at its ends, as a reference on a chip is decoupled where it is used. The local charge store also keeps the DAC's and the comparators' charge off the bench's reference. The tighter trtol was not taken, because it adds time steps everywhere while the decoupling is part of the circuit.
+
+## Not mended at the cold corners
+
+With 150 pF a reference, 50 ohm segments and 2 pF a tap, the CI run of 2026-12-21 on commit dce0e88 (stopped by hand before its end, once its results showed that its pending list no longer matched) found the gain deck of `adc_ramp` stopping on vrefp again, at slow_cold at 5.63 us (a stage-2 strobe) and at fast_cold at 5.87 us (a stage-1 strobe), later than before but not at the end. The same gain deck at slow_cold with the earlier ladder (100 ohm segments, 1 pF a tap, no decoupling) had run through the whole deck and the converter decks (`signoff sim`, 0.53 LSB). In a short copy of `comparator_array_hold` at fast_cold (to 1.3 us), 60 pF a reference stopped at 0.97 us, while 150 pF and, separately, a largest step of 1 ns ran through. So the decoupling moves the failures but does not remove them, and their cause is still not known. The OSDI model of the rsil segments printed "V(i2,c) voltage is greater than specified by vmax" just before one of the stops (fast_cold), which points at a Newton iterate far outside the circuit's range rather than at a real voltage. Next steps: save every node over the last nanosecond before a stop from a short copy, and try trtol 1, which ran through the first failing strobe at fast_cold.
