@@ -18,42 +18,45 @@ in the background. Stage 2 repeats the stage without dither, and a 4-bit flash e
 ## Results
 
 Every figure below comes from the schematic on transistors (sg13_lv devices, the kit's capacitors and resistors, junction
-areas and estimated wire loads) in the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit 0286dea,
-`signoff run signoff/adc.toml`). A figure is the worst over the four corners unless a corner is named. Noise is an
-estimate from `.noise`, because ngspice has no periodic noise analysis. The model, the calibration logic, the drawn core
-and its extraction are not built yet, so no figure comes from them.
+areas and estimated wire loads) in the CI run of 2026-12-21 on commit 60e59e8 (`.ci/run` on a clean clone,
+`signoff run signoff/adc.toml`, verdict SIGNOFF OPEN with every failure in `signoff/pending`), unless a row names
+another run. A figure is the worst over the four corners unless a corner is named. Noise is an estimate from `.noise`,
+because ngspice has no periodic noise analysis. The model, the calibration logic, the drawn core and its extraction are
+not built yet, so no figure comes from them.
 
 | Row | Limit | Figure | Margin | Status |
 |---|---|---|---|---|
-| Whole converter at typical, 12 conversions, corrected (`convert_typical`) | at most 1.5 LSB | 0.46 LSB (uncorrected 0.47) | 1.04 LSB | met |
-| Power at typical, 2 MS/s (`power`) | at most 3.0 mW | 0.71 mW (supply 0.64, vrefp 0.13, vrefn -0.06, vcm 0.00) | 2.29 mW | met |
-| Whole converter at every corner (`linearity`) | at most 1.5 LSB | 0.46 LSB at typical, 0.57 LSB at slow_hot | | open: not measured at slow_cold and fast_cold |
+| Whole converter at typical, 12 conversions, corrected (`convert_typical`) | at most 1.5 LSB | 0.53 LSB (uncorrected 0.55) | 0.97 LSB | met |
+| Power at typical, 2 MS/s (`power`) | at most 3.0 mW | 0.79 mW (supply 0.64, vrefp 0.27, vrefn -0.11, vcm 0.00) | 2.21 mW | met |
+| Whole converter at every corner (`linearity`) | at most 1.5 LSB | 0.53 LSB at typical, 0.58 LSB at slow_hot; 0.53 LSB at slow_cold with the earlier ladder (`signoff sim` of 2026-12-21) | | open: the gain deck stops at slow_cold and fast_cold |
 | Stage-1 settling error, input-referred (`settling_error`) | at most 0.24 mV | 0.0089 mV (slow_cold) | 0.23 mV | met |
-| Comparator offset sigma, 30 samples, outer taps (`comparator_offset`) | at most 4.0 mV | 3.74 mV (fast_cold) | 0.26 mV | met |
-| Comparator offset sigma, 30 samples, inner taps (project row) | at most 4.0 mV | 2.71 mV (fast_cold) | 1.29 mV | met |
-| Comparator decision for 1 mV, outer and inner taps (project rows) | at most 3.0 ns | 2.74 and 2.76 ns (slow_hot) | 0.24 ns | met |
-| Comparator array, threshold error of the outer and an inner comparator (project row) | at most 3.0 mV | 2.68 mV at typical, 3.06 mV (slow_hot, slow_cold) | -0.06 mV | open, met at typical |
-| Comparator array, ladder tap error at the strobe (project row) | at most 1.0 mV | 0.77 mV at typical, 1.17 mV (fast_cold) | -0.17 mV | open, met at typical |
+| Comparator offset sigma, 30 samples, outer taps (`comparator_offset`) | at most 4.0 mV | 3.73 mV (fast_cold) | 0.27 mV | met |
+| Comparator offset sigma, 30 samples, inner taps (project row) | at most 4.0 mV | 2.70 mV (fast_cold) | 1.30 mV | met |
+| Comparator decision for 1 mV, outer and inner taps (project rows) | at most 3.0 ns | 2.74 and 2.75 ns (slow_hot) | 0.25 ns | met |
+| Comparator array, threshold error of the outer and an inner stage-1 comparator (project row) | at most 3.0 mV | 1.06 mV at typical, 3.06 mV (slow_cold, inner) | -0.06 mV | open, met at three corners |
+| Comparator array, ladder tap error at the stage-1 strobe (project row) | at most 1.0 mV | 0.57 mV (fast_cold) | 0.43 mV | met |
+| Comparator array in hold, threshold error of two stage-2 comparators (project row) | at most 3.0 mV | 2.08 mV (slow_hot, outer) and 0.36 mV (fast_cold, inner); 6 of 8 runs stop | | open: 6 runs stop with a too small time step |
+| Comparator array in hold, ladder tap error at the stage-2 strobe (project row) | at most 1.0 mV | 0.71 mV (fast_cold) and 0.42 mV (slow_hot); 6 of 8 runs stop | | open: 6 runs stop with a too small time step |
 | Strobe delay after its phase (project rows) | 10 to 25 ns | 10.9 ns (fast_cold) to 23.0 ns (slow_hot) | 0.9 and 2.0 ns | met |
-| Dither step, r toggling against r held (project row) | at most 0.05% | 0.071% at typical, 0.019% at slow_hot | | open: not measured at slow_cold and fast_cold |
+| Dither step, r toggling against r held (project row) | at most 0.05% | 0.017% at typical, 0.019% at slow_hot | | open: the gain deck stops at slow_cold and fast_cold |
 | Phase margin, stage 1, differential and common mode | at least 60 and 45 deg | 67.1 deg (slow_cold) and 98.3 deg (slow_hot) | 7.1 and 53.3 deg | met |
 | Phase margin, stage 2, differential and common mode | at least 60 and 45 deg | 76.9 deg (slow_cold) and 97.8 deg (typical) | 16.9 and 52.8 deg | met |
 | Bias start-up after supply ramps of 1 us and 1 ms | at most 10 us | 0 us (in band before the ramp ends) | 10 us | met |
-| Input-referred noise, stretch (`input_noise`), estimate | at most 150 uVrms | 99.3 uVrms (slow_hot), no figure at slow_cold | 50.7 uVrms | printed |
+| Input-referred noise, stretch (`input_noise`), estimate | at most 150 uVrms | 99.3 uVrms (slow_hot), 77.0 at slow_cold | 50.7 uVrms | printed |
 | SNDR, SFDR, gain estimate, model gain | see `signoff/adc.limits.toml` | not measured | | model not built |
 | Calibration logic bench and flow | see `signoff/adc.limits.toml` | not measured | | logic not built |
 
 The whole converter converts at typical and slow_hot with the PRBS from co-simulation. At slow_cold and fast_cold the
-stage-1 gain deck stops with a too small time step during the supply ramp (at 1.45 us and 0.70 us), so `linearity` and
-`dither_step_toggle` are not measured there (`doc/notes/adc-ramp-supply-ramp.md`). `comparator_array` is met at
-typical and misses by 0.06 mV (threshold) and 0.17 mV (taps) at other corners (`doc/notes/comparator-array-taps.md`).
-The `noise` deck finds no operating point at slow_cold (it gave up after 2010 s in the first CI run of the day, on
-commit 03f09e2, and was stopped by hand in this one), so its stretch figure is missing there
-(`doc/notes/noise-operating-point.md`). The dither step misses its project row at typical (`doc/notes/dither-step.md`).
+supply ramp now converges (a corner every nanosecond through it), but the stage-1 gain deck stops with a too small
+time step at a strobe (5.63 us and 5.87 us), so `linearity` and `dither_step_toggle` have no figure there. Six of the
+eight runs of `comparator_array_hold` stop the same way. At the stop that was examined, the step had grown to 1 ns over
+the quiet part of the phase just before 31 comparators fired (`doc/notes/reference-decoupling.md`). The stage-1
+comparator array misses by 0.06 mV at slow_cold, where the cell alone is 3.5 mV off at the inner taps without
+mismatch (`doc/notes/comparator-array-taps.md`).
 
-`.ci/run` prints each bench's ngspice analysis time and the total, and the `spec` check of this run took 49 minutes on
-8 cores. `adc_ramp` took 80 CPU-minutes at typical and
-76 at slow_hot by its own accounting (`cpu_s`), against a budget of 30 (`doc/notes/adc-ramp-cpu.md`).
+`.ci/run` prints each bench's ngspice analysis time and the total: 50,104 s in this run, on 8 cores shared by all the
+runs, and the `spec` check took 89 minutes. `adc_ramp` took 101 CPU-minutes at typical and 99 at slow_hot by its own
+accounting (`cpu_s`), against a budget of 30 (`doc/notes/adc-ramp-cpu.md`).
 
 ## Getting started
 
@@ -65,6 +68,7 @@ the work:
 |---|---|
 | `make convert` | Installs the Python packages, builds the co-simulated PRBS and runs the whole converter at the typical corner (`adc_ramp`) |
 | `make check` | The test command: installs and builds as above, runs the pytest cases, then `signoff run` on every configuration in `signoff/` |
+| `make -j8 crossings` | Outside CI: each block's shortest bench at the three crossings of `benches/crossings.toml`, written to `doc/crossings.md` |
 
 `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
@@ -139,9 +143,9 @@ The rest of the calibration logic is specified but not built. It must keep these
 | `benches/` | ngspice decks, the `adc_ramp` command bench and its co-simulation wrapper |
 | `measure/` | Ramp fit, gain estimate and settling code, tested by `tests/` |
 | `rtl/` | The dither PRBS |
-| `tools/` | gm/ID tables, level files, CPU-time report |
+| `tools/` | gm/ID tables, level files, CPU-time report, crossings report |
 | `signoff/` | `adc.toml`, the locked `adc.limits.toml` and `pending` |
-| `doc/` | Design review table and design notes |
+| `doc/` | Design review table, design notes and the crossing runs (`crossings.md`, generated) |
 
 The gm/ID tables come from `python3 tools/gmid.py --corner typical` (also `slow_hot`, `slow_cold`, `fast_cold`), which
 sweeps the kit's sg13_lv devices in ngspice and writes CSV files under `build/gmid/`. They are not committed.

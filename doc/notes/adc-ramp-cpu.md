@@ -28,3 +28,7 @@ The PRBS of deck k is compiled with its seed advanced by 6k clocks from the seed
 Power is the signed sum of the power that each source delivers (vsup, vrp, vrn, vcms), averaged over the six whole clock cycles of the recorded conversions in each deck and then over the decks. A source that sinks current subtracts its share. `adc_ramp` prints each share as `power_<source>_mw` beside `power_mw`.
 
 A short copy with one deck of four conversions at typical and reltol 1e-4 took 1381 s of CPU on 2026-12-21 (run folder `build/sim-gear-typical`, not kept), about 230 s a clock cycle with the switched-capacitor comparators. In the CI run of 2026-12-21 (clean clone of commit 03f09e2) a corner of `adc_ramp` took 82 CPU-minutes at typical and 78 at slow_hot by the processes' own accounting (`cpu_s`), against the 30-minute budget, and three processes at once bring its wall time down to that of the slowest deck, about 33 minutes on an idle core. The budget is missed. ngspice's own analysis time, which `tools/cpu_report.py` sums, counts elapsed time and read 124 minutes at typical on the loaded machine. Where the time steps go was counted on a two-cycle copy at reltol 3e-4: each clock edge costs about 530 time steps, most of them in the clock generator's RC ramps and squaring inverters (about 900 of 2300 steps after the ramp), then in the comparators' decisions.
+
+## With the supply ramp in 1 ns steps
+
+In the CI run of 2026-12-21 on commit 60e59e8, where the supply ramp has a corner every nanosecond, a corner of `adc_ramp` took 101 CPU-minutes at typical and 99 at slow_hot by the processes' own accounting (`cpu_s`: 1335 s for the gain deck and about 2380 s for each converter deck at typical). At slow_cold and fast_cold the gain deck stopped after about 1250 s and took the converter decks down with it. The budget of 30 minutes is missed by more than three times. ngspice's analysis time over all benches was 50,104 s on 8 shared cores, and the `spec` check took 89 minutes.

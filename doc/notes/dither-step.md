@@ -27,3 +27,7 @@ The residue is read at the node when p2 falls, 1.7 ns after the clock edge, whil
 ## Fix
 
 Not mended. The row stays in `signoff/pending` with its figures.
+
+## Later runs
+
+In the CI run of 2026-12-21 on commit 60e59e8 (ladder of 50 ohm segments and 2 pF a tap, 150 pF a reference, supply ramp in 1 ns steps) the row read 0.017% at typical and 0.019% at slow_hot, within its 0.05%, while a `signoff sim` at slow_cold with the earlier ladder read 0.074%. A figure that moves between 0.017% and 0.074% with changes far from the dither cell fits the reading above: the row, as measured from one held conversion a side, follows what the conversions before left behind. The gain deck stops at slow_cold and fast_cold in the same CI run, so the row stays pending.

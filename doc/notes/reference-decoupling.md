@@ -26,3 +26,7 @@ The ladder cell carries 60 pF of cap_cmim from each reference to vss at its ends
 ## Not mended at the cold corners
 
 With 150 pF a reference, 50 ohm segments and 2 pF a tap, the CI run of 2026-12-21 on commit dce0e88 (stopped by hand before its end, once its results showed that its pending list no longer matched) found the gain deck of `adc_ramp` stopping on vrefp again, at slow_cold at 5.63 us (a stage-2 strobe) and at fast_cold at 5.87 us (a stage-1 strobe), later than before but not at the end. The same gain deck at slow_cold with the earlier ladder (100 ohm segments, 1 pF a tap, no decoupling) had run through the whole deck and the converter decks (`signoff sim`, 0.53 LSB). In a short copy of `comparator_array_hold` at fast_cold (to 1.3 us), 60 pF a reference stopped at 0.97 us, while 150 pF and, separately, a largest step of 1 ns ran through. So the decoupling moves the failures but does not remove them, and their cause is still not known. The OSDI model of the rsil segments printed "V(i2,c) voltage is greater than specified by vmax" just before one of the stops (fast_cold), which points at a Newton iterate far outside the circuit's range rather than at a real voltage. Next steps: save every node over the last nanosecond before a stop from a short copy, and try trtol 1, which ran through the first failing strobe at fast_cold.
+
+## The nodes at the stop
+
+A copy of the fast_cold `comparator_array_hold` deck with 60 pF a reference (target 0), which stops at 0.9659 us, wrote every node from 0.955 us to the stop (run on 2026-12-21, `build/`, not kept). At the last accepted time point vrefp stood at 0.8491 V and had not moved over the last eight points, the strobes stb1b and stb2b were still high and phase 2 had been high for about 15 ns. What moved were the RC ramps of the clock generator: the stage-1 strobe's ramp (f1t) had reached 0.81 V and was rising through the threshold of its squaring inverter, so stb1b was about to fall and the sixteen stage-1 and fifteen flash comparators to fire. Over the quiet part of the phase before it the time step had grown to 1.03 ns. So the stop comes at the first step into a strobe after a long step, not from a disturbance already on vrefp, and the node that ngspice names is only where the Newton update was largest. This fits the runs above: a largest step of 1 ns carried this copy through. The next attempt is to hold the step short only where the strobes can fall (from 8 to 30 ns after each phase edge, about 5% of the time), which costs far less than a 1 ns step everywhere.
