@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all install rtl levels gmid test check convert signoff clean
+.PHONY: all install rtl levels gmid test check convert signoff crossings crossings-report clean
 
 all: rtl
 
@@ -31,6 +31,28 @@ convert: install rtl
 
 signoff: rtl
 	signoff run signoff/adc.toml
+
+# Each block's shortest bench at the crossings of benches/crossings.toml, outside CI (make -j8 crossings).
+# A run that fails is kept and listed, so that doc/crossings.md can record it.
+CROSSINGS := ff_hot_low ss_passives_best ff_passives_worst
+CROSSING_BENCHES := ota_loop mdac1_settling comparator_offset clockgen_phases bias_startup bootstrap_track \
+	dac_switches_settle comparator_array
+CROSSING_LOGS := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),$(BUILD)/crossings/$(b)-$(c).log))
+CROSSINGS_RUN ?= make crossings of $(shell date -u +%F) on commit $(shell git rev-parse --short HEAD 2>/dev/null)
+
+crossings: $(CROSSING_LOGS)
+	@grep -l '^crossing run failed' $(CROSSING_LOGS) || echo "every crossing run ended"
+	$(PYTHON) tools/crossings_report.py doc/crossings.md "$(CROSSINGS_RUN)" $(CROSSING_LOGS)
+
+# doc/crossings.md from the logs at hand, with a row for every run not yet made
+crossings-report:
+	$(PYTHON) tools/crossings_report.py doc/crossings.md "$(CROSSINGS_RUN)" $(CROSSING_LOGS)
+
+$(BUILD)/crossings/%.log:
+	mkdir -p $(dir $@)
+	rm -rf $(BUILD)/crossings/$*
+	signoff sim benches/crossings.toml $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) \
+	  --samples 0 --out $(BUILD)/crossings/$* > $@ 2>&1 || echo "crossing run failed: exit $$?" >> $@
 
 clean:
 	rm -rf $(BUILD)
