@@ -39,14 +39,15 @@ CROSSING_BENCHES := ota_loop mdac1_settling comparator_offset clockgen_phases bi
 	dac_switches_settle comparator_array
 CROSSING_LOGS := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),$(BUILD)/crossings/$(b)-$(c).log))
 CROSSINGS_RUN ?= make crossings of $(shell date -u +%F) on commit $(shell git rev-parse --short HEAD 2>/dev/null)
+CROSSINGS_REPORT = $(PYTHON) tools/crossings_report.py doc/crossings.md "$(CROSSINGS_RUN)" $(CROSSING_LOGS)
 
 crossings: $(CROSSING_LOGS)
 	@grep -l '^crossing run failed' $(CROSSING_LOGS) || echo "every crossing run ended"
-	$(PYTHON) tools/crossings_report.py doc/crossings.md "$(CROSSINGS_RUN)" $(CROSSING_LOGS)
+	$(CROSSINGS_REPORT)
 
 # doc/crossings.md from the logs at hand, with a row for every run not yet made
 crossings-report:
-	$(PYTHON) tools/crossings_report.py doc/crossings.md "$(CROSSINGS_RUN)" $(CROSSING_LOGS)
+	$(CROSSINGS_REPORT)
 
 $(BUILD)/crossings/%.log:
 	mkdir -p $(dir $@)

@@ -4,8 +4,8 @@
 
 * segments of 50 ohm, 1.6 kohm end to end, 312 uA from the references
 * w=4u halves the resistance of a 2 um segment with the same tap settling (50 ohm x 2 pF = 100 ohm x 1 pF)
-* and quarters the width share of the segment mismatch; the kick that the 47 comparators leave on a tap
-* halves, because it lands on twice the capacitance
+* and halves the width share of the segment mismatch again; the kick that the 47 comparators leave on a
+* tap halves, because it lands on twice the capacitance
 xseg1 vrefn t1 vss rsil w=4u l=27.6u
 xseg2 t1 t2 vss rsil w=4u l=27.6u
 xseg3 t2 t3 vss rsil w=4u l=27.6u
@@ -40,9 +40,10 @@ xseg31 t30 t31 vss rsil w=4u l=27.6u
 xseg32 t31 vrefp vss rsil w=4u l=27.6u
 
 * reference decoupling at the ladder's ends, 150 pF each
-* The references reach the macro through 2 ohm, so without a local charge store vrefp and vrefn move
-* within a few hundred femtoseconds of every strobe and DAC decision. The decks then stopped with a too
-* small time step on vrefp at a strobe, and 60 pF each only moved the stop to a later strobe.
+* The references reach the macro through 2 ohm, so without a local charge store vrefp and vrefn follow
+* every strobe and DAC decision within about 80 fs. The decks stopped with a too small time step that
+* ngspice named on vrefp at a strobe; 60 pF and then 150 pF each moved the stops to later strobes but
+* did not remove them (doc/notes/reference-decoupling.md).
 xdecrp vrefp vss cap_cmim w=100u l=100u m=10
 xdecrn vrefn vss cap_cmim w=100u l=100u m=10
 
