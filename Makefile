@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all install rtl levels gmid test check convert signoff crossings crossings-report clean
+.PHONY: all install rtl levels gmid test check convert signoff crossings crossings-report clean layout layout-png
 
 all: rtl
 
@@ -16,6 +16,20 @@ rtl: $(BUILD)/cosim/dither_source.vvp
 $(BUILD)/cosim/dither_source.vvp: benches/cosim/dither_source.sv rtl/prbs.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+# stage-1 core drawing, IHP PCells through KLayout
+KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/mdac1_core.py
+
+# The LVS netlist is the core with its OTA and arrays, without the estimated wire loads.
+layout:
+	$(KLAYOUT_RUN)
+	mkdir -p $(BUILD)/lvs
+	{ echo "* mdac1_core for LVS, written by make layout from ip/ without the cparasitic wire loads"; \
+	  sed '/cparasitic/d' ip/mdac1_core.sp ip/ota.sp ip/cdac1.sp; } > $(BUILD)/lvs/mdac1_core.sp
+
+# picture of the drawn core for the docs
+layout-png:
+	MDAC1_CORE_PNG=doc/mdac1_core.png $(KLAYOUT_RUN)
 
 levels:
 	$(PYTHON) tools/levels.py
@@ -59,7 +73,7 @@ clean:
 	rm -rf $(BUILD)
 
 # README test command: pytest, then every configuration whole
-check: install rtl
+check: install rtl layout
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

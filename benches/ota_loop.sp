@@ -227,6 +227,8 @@ ipf2 0 xh2.xota.cm1s dc 0 ac 0
 * Middlebrook's double injection: 1/(1+T) = 1/(1+Tv) + 1/(1+Ti), where Tv = -v(return)/v(forward)
 * with the probe source driven and Ti = i(into return side)/i(into forward side) with the current
 * source driven. The phase margin is 180 degrees plus the phase of T where |T| falls through 1.
+* The unwrapped phase is taken in the turn where it starts at 1 kHz, because on the extracted
+* core one loop's phase began a whole turn up and read 452 degrees of margin.
 op
 print v(outp1) v(outn1) v(outph) v(outnh) v(xs1.sump) v(xh2.sump) v(xs1.xota.o1a) v(xs1.xota.cmgate) v(ibias1) v(vcmi)
 
@@ -251,6 +253,7 @@ alter ipd1n acmag=0
 let tloop = (tv * ti - 1) / (tv + ti + 2)
 let tmag = mag(tloop)
 let tph = 180 / pi * cph(tloop)
+let tph = tph - 360 * floor(tph[0] / 360 + 0.5)
 meas ac fcross when tmag=1 fall=1
 meas ac phcross find tph when tmag=1 fall=1
 let pm_d1 = 180 + phcross
@@ -275,6 +278,7 @@ alter ipc1 acmag=0
 let tloop = (tv * ti - 1) / (tv + ti + 2)
 let tmag = mag(tloop)
 let tph = 180 / pi * cph(tloop)
+let tph = tph - 360 * floor(tph[0] / 360 + 0.5)
 meas ac fcross when tmag=1 fall=1
 meas ac phcross find tph when tmag=1 fall=1
 let pm_c1 = 180 + phcross
@@ -299,6 +303,7 @@ alter ipf1 acmag=0
 let tloop = (tv * ti - 1) / (tv + ti + 2)
 let tmag = mag(tloop)
 let tph = 180 / pi * cph(tloop)
+let tph = tph - 360 * floor(tph[0] / 360 + 0.5)
 meas ac fcross when tmag=1 fall=1
 meas ac phcross find tph when tmag=1 fall=1
 let pm_f1 = 180 + phcross
@@ -330,6 +335,7 @@ alter ipd2n acmag=0
 let tloop = (tv * ti - 1) / (tv + ti + 2)
 let tmag = mag(tloop)
 let tph = 180 / pi * cph(tloop)
+let tph = tph - 360 * floor(tph[0] / 360 + 0.5)
 meas ac fcross when tmag=1 fall=1
 meas ac phcross find tph when tmag=1 fall=1
 let pm_d2 = 180 + phcross
@@ -354,6 +360,7 @@ alter ipc2 acmag=0
 let tloop = (tv * ti - 1) / (tv + ti + 2)
 let tmag = mag(tloop)
 let tph = 180 / pi * cph(tloop)
+let tph = tph - 360 * floor(tph[0] / 360 + 0.5)
 meas ac fcross when tmag=1 fall=1
 meas ac phcross find tph when tmag=1 fall=1
 let pm_c2 = 180 + phcross
@@ -378,6 +385,7 @@ alter ipf2 acmag=0
 let tloop = (tv * ti - 1) / (tv + ti + 2)
 let tmag = mag(tloop)
 let tph = 180 / pi * cph(tloop)
+let tph = tph - 360 * floor(tph[0] / 360 + 0.5)
 meas ac fcross when tmag=1 fall=1
 meas ac phcross find tph when tmag=1 fall=1
 let pm_f2 = 180 + phcross
