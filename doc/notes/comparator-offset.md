@@ -47,3 +47,77 @@ Met at every corner, and kept in `ip/comparator.sp`. A 150 fF cap_cmim a side tr
 | fast_cold | 3.74 | 2.71 | 3.95 | 0.36 | 1.10 |
 
 The sigmas are sample standard deviations of 30 mismatch samples, and the decision time is the slowest of the 30 samples at either tap pair. They come from the comparator_offset runs of the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit 03f09e2). The 3.0 mV design target is missed at fast_cold, where the inputs run at the highest current density. The nominal offsets come from the strobe's kick through the settle switches, whose resistances differ at the two outer taps.
+
+## Attempt 4: settle switches in 10 um fingers, twice as wide
+
+Met the inner target on the ladder at slow_cold, but not kept, because the outer comparator's threshold error on the ladder grew at three corners and one array run stopped. `ip/comparator.sp` still holds attempt 3.
+
+### Cause of the inner offset at slow_cold
+
+Without mismatch the attempt-3 cell sits 3.5 mV off at the inner taps at slow_cold (-3.46 mV in the CI run, -3.51 mV in the rerun of 2026-12-21). A copy of the comparator_offset run deck that stops after the search (521 ns) and saves the inner comparator's nodes shows where it comes from. At the found threshold the gates held 2.53 mV of difference before the strobe. As the tail rose, both bottom plates were lifted above their taps, by 17 mV at 0.616 V and by 20 mV at 0.584 V, and they relaxed over about 2 ns. The gate difference fell to between -0.9 and +1.3 mV for the whole integration, so the latch decided on about 2.5 mV less than the sampled difference.
+
+The bottom plates move because the settle switches barely conduct near 0.6 V at slow_cold. The 10 um NMOS and 10 um PMOS together measure 1.8 kohm at 0.616 V and 2.45 kohm at 0.584 V (against 450 ohm and 330 ohm at the outer taps), and the common-mode kick of a few uA from the floating gates finds unequal resistances on the two sides. This is the mechanism of `comparator-tail-kick.md`, which at the other corners is small at the inner taps.
+
+About 0.6 mV of the 3.5 mV is memory of the previous comparison. When the top switches opened, the bottom plates still differed from the input by 0.3 mV and the top plates from each other by 0.3 mV, because the tracking time constant at slow_cold is about 7 ns (17 kohm of top switch and 11 kohm of track switch at 0.6 V on 150 fF) against 20 ns of tracking in this testbench. The ladder testbench tracks for 250 ns, so this part is absent there.
+
+### Single fingers wider than 10 um
+
+Widening the settle switches as single devices did not help (20 um: -3.44 mV) or made the offset worse (40 um: +9.35 mV). In the kit's PSP model a single PMOS finger wider than 10 um loses drive. At 0.6 V and slow_cold a 10 um PMOS measures 2.2 kohm, a 20 um finger 3.1 kohm, a 40 um finger 119 kohm, and two 10 um fingers 1.1 kohm. Draw a PMOS switch wider than 10 um in fingers of at most 10 um.
+
+### Variants
+
+Each variant below replaced the settle or track switches in the short copy of the slow_cold deck (`ngspice -b run.sp` in `build/`, 2026-12-21, schematic, not kept).
+
+| Settle switches, NMOS and PMOS | Track switches, NMOS and PMOS | Inner (mV) | Outer (mV) |
+|---|---|---|---|
+| 10 um (attempt 3) | 1 um and 2 um | -3.51 | 0.55 |
+| 20 um, one finger | 1 um and 2 um | -3.44 | 0.76 |
+| 40 um, one finger | 1 um and 2 um | +9.35 | 1.94 |
+| 20 um, two fingers | 1 um and 2 um | -2.24 | 0.25 |
+| 40 um, four fingers | 1 um and 2 um | -1.76 | 0.04 |
+| 60 um, six fingers | 1 um and 2 um | -2.11 | -0.12 |
+| 10 um | 2 um and 4 um | -2.99 | 0.58 |
+| 20 um, two fingers | 2 um and 4 um | -1.69 | 0.28 |
+| 30 um, three fingers | 2 um and 4 um | -1.22 | 0.17 |
+| 40 um, four fingers | 2 um and 4 um | -0.97 | 0.11 |
+
+Wider settle switches put more gate charge on the taps. In the same copies the charge that one comparator drew from a tap between settle and strobe reached 4.9 fC with attempt 3, 6.8 fC with 20 um switches and 11.6 fC with 40 um switches (fast_cold, tap 1). So the 20 um variant with 2 um and 4 um track switches was taken to the ladder.
+
+### Figures
+
+Runs of 2026-12-21, schematic, with the variant in place of `ip/comparator.sp`. The offsets and decision times come from `signoff sim signoff/adc.toml comparator_offset --corner CORNER --samples 0`, the ladder figures from `signoff sim signoff/adc.toml comparator_array --corner CORNER --at target=T --samples 0` (threshold error and tap error). The attempt-3 offsets are the reruns of the same day. Its ladder figures are the worse target of the CI run of commit 60e59e8. The ladder runs of the outer target at typical and fast_cold and of the inner target at slow_cold were made before `benches/comparator_array.sp` gained its time-step guide, the others after it.
+
+| Corner | Outer offset (mV) | Inner offset (mV) | Decision (ns) | Ladder, outer (mV) | Ladder, inner (mV) | Attempt 3: offsets, decision, ladder |
+|---|---|---|---|---|---|---|
+| typical | 1.31 | 0.27 | 1.64 | 2.31, taps 0.16 | 0.43, taps 0.20 | 2.65, 0.55, 1.65, 1.06 |
+| slow_hot | 0.45 | -0.03 | 2.74 | 2.18, taps 0.19 | stopped at 3.98 us | 0.94, -0.13, 2.75, 1.81 |
+| slow_cold | 0.28 | -1.69 | 2.65 | 2.56, taps 0.07 | 1.93, taps 0.07 | 0.55, -3.51, 2.70, 3.06 |
+| fast_cold | 1.95 | 0.17 | 1.07 | 2.68, taps 0.62 | 0.56, taps 0.63 | 3.99, 0.36, 1.08, 0.81 |
+
+The inner comparator on the ladder moved from 3.06 mV to 1.93 mV at slow_cold. The slow_hot run of the inner target stopped with "Timestep too small" on vrefp at a strobe, the failure of `reference-decoupling.md`. The attempt-3 cell in a copy of the same deck ran through (0.56 mV, taps 0.24 mV).
+
+The outer comparator on the ladder grew from 1.06 to 2.31 mV at typical and from 0.81 to 2.68 mV at fast_cold. The ladder itself moves the outer threshold by about -3.6 mV at typical and -4.6 mV at fast_cold, and the cell's own outer offset (2.65 mV and 3.99 mV, from the unequal settle resistances at 0.834 V and 0.366 V) cancelled most of it. Halving that offset exposes the ladder's share. A copy of the offset testbench with a second comparator at the opposite outer threshold on the same taps and input moved the outer threshold by -1.5 mV at typical and -2.4 mV at fast_cold with either cell. That comparator decides at once on a full-scale input, and its kick moves the two shared taps apart while the outer comparator still integrates. A cell that removes its own kick offset at the inner taps therefore needs the ladder's share at the outer taps removed first.
+
+With four 10 um fingers and the same track switches the offsets were 0.65, 0.17, 0.11 and 0.96 mV (outer) and 0.13, -0.13, -0.97 and 0.09 mV (inner) at typical, slow_hot, slow_cold and fast_cold. With 30 samples at fast_cold its sigma was 3.74 mV (outer) and 2.71 mV (inner), the same as attempt 3, because the settle switches shift every sample alike (`signoff sim signoff/adc.toml comparator_offset --corner fast_cold --samples 30`). It was not run on the ladder.
+
+## Attempt 5: cross-coupled capacitors against the decision kick
+
+Not kept. Capacitors from each integration node to the opposite gate cancel part of the input devices' gate-drain coupling, which carries the decision kick to the gates and on to the taps. In the two-comparator copy above with the 20 um switches, 6 fF reduced the opposite comparator's shift from -2.4 to -1.6 mV at fast_cold and 12 fF to -1.0 mV. They also feed the regeneration back to the gates. The decision for 1 mV took 2.99 ns (4 fF) and 3.13 ns (6 fF) at slow_hot and 3.04 ns and 3.26 ns at slow_cold, the inner offset at slow_cold grew to -2.0 and -2.1 mV, and 18 fF and 24 fF gave offsets of 3 to 10 mV at the slow corners. The capacitors were ideal capacitors in copies of the comparator_offset run deck (2026-12-21, schematic, not kept).
+
+## Attempt 6: track switches only, twice as wide
+
+Not kept. With 2 um NMOS and 4 um PMOS track switches and the attempt-3 settle switches, `comparator_offset` without mismatch gave an inner offset of -2.99 mV at slow_cold, and the other corners moved by less than 0.05 mV (2026-12-21, schematic, same commands as attempt 4). On the ladder the figures were exactly those of attempt 3: 3.06 mV for the inner comparator at slow_cold (taps 0.17 mV), 1.06 mV for the outer one at typical (taps 0.45 mV) and 0.81 mV at fast_cold (taps 0.66 mV). The track switches only shorten the memory part, which the ladder testbench does not have.
+
+## Mismatch contributions at fast_cold
+
+The 30 sample decks of `signoff sim signoff/adc.toml comparator_offset --corner fast_cold --samples 30` were rerun with the attempt-3 cell and with mismatch on one group of devices at a time (`mm_ok=0` on every other comparator device, 2026-12-21, schematic). With mismatch on every device the rerun gave 3.73 mV (outer) and 2.70 mV (inner).
+
+| Mismatch on | Outer sigma (mV) | Inner sigma (mV) |
+|---|---|---|
+| input pair | 2.21 | 2.04 |
+| latch PMOS pair (3 um by 0.3 um) | 1.56 | 1.44 |
+| latch NMOS pair (2 um by 0.5 um) | 1.78 | 1.45 |
+| switches and input capacitors | 0.21 | 0.21 |
+| tail, resets and output latch | 0.43 | 0.44 |
+
+The latch pairs together contribute as much as the input pair, so the 3.0 mV target needs larger latch devices. Every larger latch tried decided 1 mV too slowly at slow_hot (full comparator_offset run deck copies, no mismatch): NMOS 4 um by 0.5 um took 3.28 ns, 3 um by 0.7 um 3.41 ns, 4 um by 1 um 4.52 ns, PMOS 6 um by 0.3 um 3.24 ns, and both enlarged 3.53 to 3.78 ns. A faster decision must come first, for example from a stronger tail once the tail's kick no longer sets the offset.
