@@ -387,9 +387,15 @@ def draw_row():
 # Channel: Metal3 tracks in bands, packed by left edge
 # Grounded tracks part the bands. The clocks must stay off the CMFB nodes, which hold their charge
 # through the hold phase, and the bottom plates and outputs off the summing nodes and top plates.
+# The two CMFB loops sit on either side of the bias band, because the output sense node beside the
+# first-stage CMFB node inverts the first-stage common-mode loop. The replica output (vb6), which
+# cm1 drives, has a track of its own between them.
 BANDS = (
     ("clocks", {"phs", "phsb", "phse", "phseb", "pha", "phab"}),
-    ("supplies, bias and held nodes", None),
+    ("output CMFB", {"cmsense", "cmgate"}),
+    ("replica", {"vb6"}),
+    ("supplies and bias", None),
+    ("first-stage CMFB", {"cm1", "cm1s"}),
     ("first-stage output a", {"o1a"}),
     ("first-stage output b", {"o1b"}),
     ("summing nodes", {"sump", "sumn"}),

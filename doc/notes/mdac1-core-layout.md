@@ -70,7 +70,7 @@ signoff reads the kit's `cparasitic` as an ideal capacitor. LVS flattens the who
 
 ### Fix
 
-Not fixed yet. With copies of `ip/ota.sp` and `ip/cdac1.sp` that lack the `cparasitic` lines (kept under `build/layout/`, outside the project), the same drawing matches: 115 devices and 47 ports. The wire loads must leave the subcircuits that the layout instantiates, for example into a wrapper that only the benches of `ota` and `cdac1` use, before LVS of the core can pass.
+`make layout` writes the LVS netlist `build/lvs/mdac1_core.sp` from `ip/mdac1_core.sp`, `ip/ota.sp` and `ip/cdac1.sp` without their `cparasitic` lines, and `signoff/mdac1_core.toml` gives it as the core's schematic. The estimated loads stay in `ip/` for the benches that simulate the schematic. The drawing matches with 115 devices and 47 ports.
 
 ## Settling row held back by the other cells
 
@@ -84,7 +84,7 @@ signoff judges a spec row on layout only when every cell of its bench is laid ou
 
 ### Fix
 
-None in the drawing. The row stays failed until those cells are drawn, and needs a pending row until then. The figures on the extracted core are listed below.
+`signoff/mdac1_core.toml` lists the core alone. The other cells of the bench are its load, simulated from their schematics through the deck's own includes, and are judged in `signoff/adc.toml`. The figures on the first extraction were:
 
 | corner | error_mv | residue_v | output_cm_v |
 | --- | --- | --- | --- |
@@ -115,4 +115,42 @@ Each of these dummies carries a Via4 in the Metal5 strap that shorts its plates,
 | stage-1 phase margin | 73.5 deg | 69.9 deg |
 | stage-1 crossover | 9.64 MHz | 8.88 MHz |
 
-Note that the bench reports the stage-1 common-mode margins on the extracted core as 452 deg and 486 deg. The unwrapped phase of those loops ends one turn higher than on the schematic, so read them as 92 deg and 126 deg (98.6 deg and 130.9 deg on the schematic).
+The stage-1 common-mode margins then read 452 deg and 486 deg. The next section finds their cause.
+
+## First-stage common-mode loop inverted by the output CMFB
+
+### Failure
+
+On 2026-12-21, `ota_loop` on the extracted core at typical gave a first-stage common-mode loop gain of 9.5 at 180 deg at 1 kHz, against 60 at 0 deg on the schematic. The loop was inverted at low frequency, and the bench reported `stage1_first_cm_pm_deg` as 452 deg.
+
+### Cause
+
+All CMFB nodes shared the bias band of the channel, and the packing put `cm1` beside `cmsense` and `cm1s` beside `vb6` for about 100 um each. The output sense node follows the output common mode, which the second stage inverts and amplifies, so 15 fF to 17 fF there outweighed the 50 fF first-stage sense capacitors.
+
+### Fix
+
+From the clocks upward, the channel now holds the output CMFB nodes (`cmsense`, `cmgate`), the replica output `vb6` alone, the supplies and bias, and the first-stage CMFB nodes (`cm1`, `cm1s`) just below the first-stage outputs. Each of these is a band of its own under a grounded track, and the bias band lies between the two loops. The channel grows by three tracks, and the array is raised by 1.8 um.
+
+| coupling | before | after |
+| --- | --- | --- |
+| cm1 to cmsense | 16.6 fF | 0.13 fF |
+| cm1s to vb6 | 15.0 fF | none extracted |
+| cm1s to cmsense | 2.6 fF | 0.49 fF |
+| cmsense to tail | 9.3 fF | 0.57 fF |
+| cmgate to tail | 2.0 fF | 0.04 fF |
+
+The couplings that are left above 1 fF are within one loop, for example `cm1s` to `o1a` and `o1b` (4.2 fF and 3.6 fF, beside the sense capacitors and the reset switches), `cmsense` and `cmgate` to the outputs (1.1 fF to 1.7 fF) and `cmsense` to `vb6` (1.8 fF, at the reset switches).
+
+| figure at typical | schematic | extracted core |
+| --- | --- | --- |
+| stage-1 phase margin | 73.5 deg | 69.7 deg |
+| stage-1 common-mode margin | 98.6 deg | 97.6 deg |
+| stage-1 output common-mode margin | 130.9 deg | 132.2 deg |
+| stage-1 first-stage common-mode margin | 98.6 deg | 97.6 deg |
+| first-stage common-mode loop gain at 1 kHz | 60 at 0 deg | 83 at -2.2 deg |
+
+The settling error on the extracted core is 0.0025 mV at typical and 0.0129 mV at slow_cold, the worst corner.
+
+## Converter benches on the extraction
+
+`signoff/adc.toml` still simulates the core's schematic. Two benches were run on the extraction before the dummies were tied, through a configuration that includes `signoff/adc.toml` and gives `mdac1_core` its layout (2026-12-21, outside the project). `adc_ramp` at typical failed in all three decks with "Dynamic gmin stepping failed" at the start, after 933 s of CPU in its gain deck, and `comparator_array_hold` at typical (target 1) stopped with a too small time step at 17 ns, inside its supply ramp. Neither has been run on the drawing as it is now. They must run through at every corner before `signoff/adc.toml` gets the core's layout.
