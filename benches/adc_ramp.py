@@ -19,6 +19,12 @@ RAMP = 2e-6
 # there to 1 ns: with its 5 ns largest step the gain deck lost convergence in the ramp at
 # slow_cold and fast_cold (see doc/notes/adc-ramp-supply-ramp.md). The conversions keep 5 ns.
 RAMP_STEP = 1e-9
+# A source on a node of its own puts time-step breakpoints from 8 to 30 ns after every clock
+# edge, where the strobes fall at every corner. After a quiet stretch the step had grown to
+# about 1 ns, and the first step into a strobe then failed with a too small time step
+# (see doc/notes/reference-decoupling.md).
+GUIDE_WINDOW = (8e-9, 30e-9)
+GUIDE_STEP = 1e-9
 LSB = 1.0 / 1024
 UNITS, FLASH = 16, 15
 
@@ -111,6 +117,17 @@ def supply_ramp(vdd):
     return " ".join(f"{k * RAMP_STEP:.4e} {vdd * k / points:.6f}" for k in range(points + 1))
 
 
+def strobe_guide():
+    """PWL of one half period with a corner every GUIDE_STEP in the strobe window, repeated."""
+    points = [(0.0, 0.0)]
+    count = round((GUIDE_WINDOW[1] - GUIDE_WINDOW[0]) / GUIDE_STEP)
+    for k in range(count + 1):
+        points.append((GUIDE_WINDOW[0] + k * GUIDE_STEP, 0.1 * (k % 2)))
+    points.append((PERIOD / 2, 0.0))
+    pairs = " ".join(f"{time:.4e} {value:.1f}" for time, value in points)
+    return f"pwl({pairs} r=0 td={clock_edge(0):.4e})"
+
+
 def common(env):
     return f"""* models, corner and cells
 .include {env['header']}
@@ -134,6 +151,9 @@ vcms vcm_src 0 pwl(0 0 {RAMP:.3e} {env['vcm']})
 rcm vcm_src vcm 2
 vclk clk_src 0 pulse(0 {env['vdd']} {clock_edge(0) - 0.5e-9:.4e} 1n 1n {PERIOD / 2 - 1e-9:.4e} {PERIOD:.4e})
 rclk clk_src clk 50
+
+* time-step guide, connected to nothing else
+vguide guide 0 {strobe_guide()}
 """
 
 

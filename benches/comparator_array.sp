@@ -35,6 +35,13 @@ xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t
 * clock phases and top-plate bias
 vclock clocksrc 0 pulse(0 {vdd} {firstclock-0.5n} 1n 1n {period/2-1n} {period})
 rclock clocksrc clk 50
+
+* time-step guide, connected to nothing else
+* Its corners hold the time step to 1 ns from 8 to 30 ns after every clock edge, where the
+* strobes fall at every corner. After a quiet stretch the step had grown to about 1 ns, and the
+* first step into a strobe then failed with a too small time step.
+vguide guide 0 pwl(0 0 8n 0.0 9n 0.1 10n 0.0 11n 0.1 12n 0.0 13n 0.1 14n 0.0 15n 0.1 16n 0.0 17n 0.1 18n 0.0 19n 0.1 20n 0.0 21n 0.1 22n 0.0 23n 0.1 24n 0.0 25n 0.1 26n 0.0 27n 0.1 28n 0.0 29n 0.1 30n 0.0 {period/2} 0 r=0 td={firstclock-0.5n})
+
 xclock clk p1 p1b p1e p1eb p2 p2b p2e p2eb stb1b stb2b vdd 0 clockgen
 xbias vdd vdd vcmi vdd 0 bias
 xstb2load stb2b 0 cparasitic c=200f

@@ -129,4 +129,8 @@ names the test or run that covers it, and says where that test is not built or n
        about 1.4 ns and a small comparator input much faster. A 1.2 ns skew costs 3.8 mV at 1 MHz full scale.
      - Moderate
      - The comparator's top-plate switch is long and narrow, so its tracking time constant is close to the MDAC's.
-     - A model case with the measured skew. Not built yet, and the skew has not been measured.
+     - ``sampling_skew`` (project row, at most 0.5 ns) reads both instants from a held input and two opposite ramps
+       through stage 1 with its ladder, clock generator, bias and stage 2. It misses at every corner, 0.59 ns
+       (fast_cold) to 2.64 ns (slow_hot) on the schematic, because the MDAC's top plates track with 0.72 ns at typical,
+       not 1.4 ns, and the two switches scale differently over the corners (``doc/notes/sampling-skew.md``). The model
+       case with the measured skew is not built yet.

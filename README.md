@@ -135,6 +135,16 @@ The rest of the calibration logic is specified but not built. It must keep these
 - `adc_ramp` writes the d1, d2, d3 and r of every conversion and the measured gain to `conversions.csv` in its run
   folder, so that the correction RTL can be judged on the codes of the transistor converter.
 
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and the row it names must then
+fail at some corner. Their first lines say that they are deliberate test bugs.
+
+| Fault | Patch | Must fail | Seen when planted by hand (`signoff run --only faults`, 2026-12-21, schematic) |
+|---|---|---|---|
+| Miller capacitors returned to the first-stage outputs, so the nulling resistors are bypassed | `ota_nulling_bypassed.patch` | `stability_stage1` | 58.4 deg at slow_cold against 60 |
+| Drain of the bias start-up device left unconnected | `bias_startup_open.patch` | `bias_startup` | the bias current stays out of its band (30 us printed) at typical, slow_cold and fast_cold; at slow_hot the core starts from leakage alone |
+
 ## Repository
 
 | Folder | Contents |

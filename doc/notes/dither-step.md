@@ -31,3 +31,5 @@ Not mended. The row stays in `signoff/pending` with its figures.
 ## Later runs
 
 In the CI run of 2026-12-21 on commit 60e59e8 (ladder of 50 ohm segments and 2 pF a tap, 150 pF a reference, supply ramp in 1 ns steps) the row read 0.017% at typical and 0.019% at slow_hot, within its 0.05%, while a `signoff sim` at slow_cold with the earlier ladder read 0.074%. A figure that moves between 0.017% and 0.074% with changes far from the dither cell fits the reading above: the row, as measured from one held conversion a side, follows what the conversions before left behind. The gain deck stops at slow_cold and fast_cold in the same CI run, so the row stays pending.
+
+With the strobe-window breakpoints (reference-decoupling.md) the gain deck runs through at the cold corners. `signoff sim signoff/adc.toml adc_ramp` on 2026-12-21 (schematic, circuits of commit 2492d3b) read 0.069% at slow_cold and 0.023% at fast_cold. The slow_cold figure misses the row. The residues of one held conversion a side still decide it, so the next attempt is to hold r for more conversions of each sign in the gain deck and average them, which costs about a CPU-minute a conversion at the cold corners.

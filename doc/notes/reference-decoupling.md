@@ -32,3 +32,16 @@ With 150 pF a reference, 50 ohm segments and 2 pF a tap, the CI run of 2026-12-2
 A copy of the fast_cold `comparator_array_hold` deck with 60 pF a reference (target 0), which stops at 0.9659 us, wrote every node from 0.955 us to the stop (run on 2026-12-21, `build/`, not kept). At the last accepted time point vrefp stood at 0.8491 V and had not moved over the last eight points, the strobes stb1b and stb2b were still high and phase 2 had been high for about 15 ns. What moved were the RC ramps of the clock generator: the stage-1 strobe's ramp (f1t) had reached 0.81 V and was rising through the threshold of its squaring inverter, so stb1b was about to fall and the sixteen stage-1 and fifteen flash comparators to fire. Over the quiet part of the phase before it the time step had grown to 1.03 ns. So the stop comes at the first step into a strobe after a long step, not from a disturbance already on vrefp, and the node that ngspice names is only where the Newton update was largest. This fits the runs above: a largest step of 1 ns carried this copy through. The next attempt is to hold the step short only where the strobes can fall (from 8 to 30 ns after each phase edge, about 5% of the time), which costs far less than a 1 ns step everywhere.
 
 A first try of that attempt, outside the project on 2026-12-21: the `comparator_array_hold` deck of the CI run on commit 60e59e8 at typical, target 1, which stops at 0.972 us, was run to 1.3 us twice, once as it is and once with a source on a node of its own (a PWL with a corner every 0.2 ns from 8 to 30 ns after each clock edge, into 1 kohm), which adds time-step breakpoints and nothing else to the circuit. As it is, the copy stopped at 0.972 us again (298 s); with the corners it ran through to 1.3 us (402 s). One run is not a fix. The windows must come from the deck's clock, and the other stops (the gain deck at 5.63 and 5.87 us, the other hold runs) are still to be run with them.
+
+## Strobe-window breakpoints in the decks
+
+The gain deck of `adc_ramp` was run alone at slow_cold and fast_cold on 2026-12-21 (`signoff sim signoff/adc.toml adc_ramp`, circuits of commit e25f4c8, schematic, four decks at once on shared cores), once with a source that puts a breakpoint every nanosecond from 8 to 30 ns after every clock edge (`vguide`, a PWL repeated every half period on a node of its own) and once with a largest step of 1 ns everywhere in place of the guide:
+
+| Variant | slow_cold | fast_cold |
+|---|---|---|
+| breakpoints every 1 ns in the strobe windows | runs through, 996 s of CPU | runs through, 973 s of CPU |
+| largest step 1 ns | stops at 2.859 us, 9 ns after a falling clock edge | runs through, 1079 s of CPU |
+
+The stop with the 1 ns step came with the OSDI warning of an rsil segment in the ladder (`V(i1,c)` above its vmax), as before. So a short step everywhere is not what carries the deck. The breakpoints make ngspice restart its integration at first order with a small step in every strobe window, and that carried both cold decks, in less CPU than the unchanged gain deck took at typical in CI (1335 s). The figures of the two guided runs: dither step 0.069% at slow_cold and 0.023% at fast_cold, stage-1 gain with the units 0.99801 and 1.00444.
+
+`adc_ramp`, `comparator_array` and `comparator_array_hold` now carry the guide.
