@@ -36,3 +36,16 @@ The ladder now has segments of 50 ohm (w=4u) and 2 pF a tap. The product of segm
 | comparator_array_hold, inner | 0.23 | 0.58 | 0.11 and 1.17 |
 
 The references now deliver 312 uA to the ladder in place of 156 uA, about 0.08 mW more. `comparator_offset` models its taps as 50 ohm and 2 pF to match; its figure without mismatch at typical is 2.65 mV at the outer taps and 0.55 mV at the inner ones (2.6 mV before).
+
+## The hold case at every corner
+
+With the strobe-window breakpoints (reference-decoupling.md) all eight runs of `comparator_array_hold` ran through (`signoff sim signoff/adc.toml comparator_array_hold --at target=T`, 2026-12-21, schematic, circuits of commit 2492d3b):
+
+| Corner | Threshold, target 0 (mV) | Taps, target 0 (mV) | Threshold, target 1 (mV) | Taps, target 1 (mV) |
+|---|---|---|---|---|
+| typical | 0.22 | 0.59 | 0.23 | 0.59 |
+| slow_hot | 2.08 | 0.43 | 0.29 | 0.43 |
+| slow_cold | 3.43 | 2.58 | 2.81 | 2.62 |
+| fast_cold | 0.42 | 0.70 | 0.35 | 0.69 |
+
+Both rows miss at slow_cold only, where the taps stand 2.6 mV off at the stage-2 strobe against at most 0.7 mV elsewhere. The stage-1 array (`comparator_array`) has 0.14 mV of tap error at slow_cold, so the difference lies in what the stage-2 case adds: the sixteen stage-2 bottom plates arriving on the taps in phase 1 while the stage-1 and flash plates leave them, and the DAC switching of stage 1. Which of them leaves the taps off at slow_cold was not run.
