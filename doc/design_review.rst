@@ -62,8 +62,8 @@ names the test or run that covers it, and says where that test is not built or n
      - Serious
      - At most 10 minutes for each ``adc_ramp`` corner, 5 s for a comparator offset sample, and faults aimed at short
        benches.
-     - ``.ci/run`` prints each bench's CPU time and the total. Not met: ``adc_ramp`` took 101 CPU-minutes at typical in
-       the CI run of 2026-12-21 on commit 60e59e8.
+     - ``.ci/run`` prints each bench's CPU time and the total. Not met: ``adc_ramp`` took 73 CPU-minutes at typical in
+       the CI run of 2026-12-21 on commit d2b69dc.
    * - Comparator offset, strobe skew and the OTA offset share the +-15.6 mV of redundancy.
      - Minor
      - Comparator target 3.0 mV, OTA offset sigma at most 1 mV, skew at most 2 ns.
@@ -89,8 +89,8 @@ names the test or run that covers it, and says where that test is not built or n
      - Every comparator samples its input on a 150 fF capacitor a side with the next MDAC's early phase, moves the
        bottom plates to its taps, and strobes once the taps have settled.
      - ``comparator_array`` (threshold error of an outer and an inner comparator with stage 1 and the flash switching
-       together, tap error at the strobe) and ``adc_ramp``. In the CI run of 2026-12-21 on commit 60e59e8 the tap error
-       is met at every corner (0.57 mV worst) and the threshold error at three, 0.06 mV over at slow_cold.
+       together, tap error at the strobe) and ``adc_ramp``. In the CI run of 2026-12-21 on commit d2b69dc the tap error
+       is met at every corner (0.56 mV worst) and the threshold error at three, 0.06 mV over at slow_cold.
    * - ``ota_loop``, ``mdac1_settling`` and ``noise`` loaded stage 1 with 400 fF a side for sixteen comparators, a third
        to a sixth of their real input.
      - Serious
@@ -117,14 +117,14 @@ names the test or run that covers it, and says where that test is not built or n
        hold, which runs the whole converter and searches the stage-1 input until the residue sits on a stage-2
        threshold (project rows ``comparator_array_hold_threshold`` and ``comparator_array_hold_taps``). Its first run
        found the ladder's centre tap 1.17 mV high at the stage-2 strobe, so the ladder now has 50 ohm segments and
-       2 pF a tap. In the CI run of 2026-12-21 on commit 60e59e8 six of its eight runs stopped with a too small time
-       step at a strobe; the two that ran through met both rows.
+       2 pF a tap. With breakpoints in the strobe windows all eight runs go through. Both rows miss at slow_cold
+       only (3.43 mV threshold, 2.6 mV taps, ``signoff sim`` runs of 2026-12-21); the cause is not yet found.
    * - The CPU budget left out the comparators' added devices and the cold corners' supply ramp.
      - Serious
      - The budget is 30 CPU-minutes for each ``adc_ramp`` corner, the ramp may be as short as 0.5 us, and the
        converter deck is split into parallel decks with their own ramps.
-     - ``.ci/run`` prints each bench's CPU time and the total. Not met: 101 CPU-minutes at typical (CI run of
-       2026-12-21 on commit 60e59e8).
+     - ``.ci/run`` prints each bench's CPU time and the total. Not met: 73 CPU-minutes at typical (CI run of
+       2026-12-21 on commit d2b69dc).
    * - A shared early phase does not align the sampling instants by itself, because the MDAC top plates track with
        about 1.4 ns and a small comparator input much faster. A 1.2 ns skew costs 3.8 mV at 1 MHz full scale.
      - Moderate

@@ -17,57 +17,68 @@ in the background. Stage 2 repeats the stage without dither, and a 4-bit flash e
 
 ## Results
 
-Every figure below comes from the schematic on transistors (sg13_lv devices, the kit's capacitors and resistors, junction
-areas and estimated wire loads) in the CI run of 2026-12-21 on commit 60e59e8 (`.ci/run` on a clean clone,
-`signoff run signoff/adc.toml`, verdict SIGNOFF OPEN with every failure in `signoff/pending`), unless a row names
-another run. A figure is the worst over the four corners unless a corner is named. Noise is an estimate from `.noise`,
-because ngspice has no periodic noise analysis. The model, the calibration logic, the drawn core and its extraction are
-not built yet, so no figure comes from them.
+The figures come from the CI run of 2026-12-21 on commit d2b69dc (`.ci/run` on a clean clone, which runs
+`signoff run` on `signoff/adc.toml` and `signoff/mdac1_core.toml`), unless a row names another run. "Schematic" means
+the hand-written netlists on transistors (sg13_lv devices, the kit's capacitors and resistors, junction areas and
+estimated wire loads); "extraction" means the drawn stage-1 core from its capacitance-only extraction, with the other
+cells from their schematics. A figure is the worst over the four corners unless a corner is named. Noise is an estimate
+from `.noise`, because ngspice has no periodic noise analysis. The model and the calibration logic are not built yet, so
+no figure comes from them.
 
-| Row | Limit | Figure | Margin | Status |
-|---|---|---|---|---|
-| Whole converter at typical, 12 conversions, corrected (`convert_typical`) | at most 1.5 LSB | 0.53 LSB (uncorrected 0.55) | 0.97 LSB | met |
-| Power at typical, 2 MS/s (`power`) | at most 3.0 mW | 0.79 mW (supply 0.64, vrefp 0.27, vrefn -0.11, vcm 0.00) | 2.21 mW | met |
-| Whole converter at every corner (`linearity`) | at most 1.5 LSB | 0.53 LSB at typical, 0.58 LSB at slow_hot; 0.53 LSB at slow_cold with the earlier ladder (`signoff sim` of 2026-12-21) | | open: the gain deck stops at slow_cold and fast_cold |
-| Stage-1 settling error, input-referred (`settling_error`) | at most 0.24 mV | 0.0089 mV (slow_cold) | 0.23 mV | met |
-| Comparator offset sigma, 30 samples, outer taps (`comparator_offset`) | at most 4.0 mV | 3.73 mV (fast_cold) | 0.27 mV | met |
-| Comparator offset sigma, 30 samples, inner taps (project row) | at most 4.0 mV | 2.70 mV (fast_cold) | 1.30 mV | met |
-| Comparator decision for 1 mV, outer and inner taps (project rows) | at most 3.0 ns | 2.74 and 2.75 ns (slow_hot) | 0.25 ns | met |
-| Comparator array, threshold error of the outer and an inner stage-1 comparator (project row) | at most 3.0 mV | 1.06 mV at typical, 3.06 mV (slow_cold, inner) | -0.06 mV | open, met at three corners |
-| Comparator array, ladder tap error at the stage-1 strobe (project row) | at most 1.0 mV | 0.57 mV (fast_cold) | 0.43 mV | met |
-| Comparator array in hold, threshold error of two stage-2 comparators (project row) | at most 3.0 mV | 2.08 mV (slow_hot, outer) and 0.36 mV (fast_cold, inner); 6 of 8 runs stop | | open: 6 runs stop with a too small time step |
-| Comparator array in hold, ladder tap error at the stage-2 strobe (project row) | at most 1.0 mV | 0.71 mV (fast_cold) and 0.42 mV (slow_hot); 6 of 8 runs stop | | open: 6 runs stop with a too small time step |
-| Strobe delay after its phase (project rows) | 10 to 25 ns | 10.9 ns (fast_cold) to 23.0 ns (slow_hot) | 0.9 and 2.0 ns | met |
-| Dither step, r toggling against r held (project row) | at most 0.05% | 0.017% at typical, 0.019% at slow_hot | | open: the gain deck stops at slow_cold and fast_cold |
-| Phase margin, stage 1, differential and common mode | at least 60 and 45 deg | 67.1 deg (slow_cold) and 98.3 deg (slow_hot) | 7.1 and 53.3 deg | met |
-| Phase margin, stage 2, differential and common mode | at least 60 and 45 deg | 76.9 deg (slow_cold) and 97.8 deg (typical) | 16.9 and 52.8 deg | met |
-| Bias start-up after supply ramps of 1 us and 1 ms | at most 10 us | 0 us (in band before the ramp ends) | 10 us | met |
-| Input-referred noise, stretch (`input_noise`), estimate | at most 150 uVrms | 99.3 uVrms (slow_hot), 77.0 at slow_cold | 50.7 uVrms | printed |
-| SNDR, SFDR, gain estimate, model gain | see `signoff/adc.limits.toml` | not measured | | model not built |
-| Calibration logic bench and flow | see `signoff/adc.limits.toml` | not measured | | logic not built |
+| Row | Limit | Figure | Margin | Source | Status |
+|---|---|---|---|---|---|
+| Whole converter at typical, 12 conversions, corrected (`convert_typical`) | at most 1.5 LSB | 0.53 LSB (uncorrected 0.55) | 0.97 LSB | schematic | met |
+| Power at typical, 2 MS/s (`power`) | at most 3.0 mW | 0.79 mW | 2.21 mW | schematic | met |
+| Whole converter at every corner (`linearity`) | at most 1.5 LSB | 0.79 LSB (slow_cold); 0.53 typical, 0.58 slow_hot, 0.54 fast_cold | 0.71 LSB | schematic | met |
+| Stage-1 settling error, input-referred (`settling_error`) | at most 0.24 mV | 0.0089 mV (slow_cold) | 0.23 mV | schematic | met |
+| The same row on the drawn core | at most 0.24 mV | 0.0129 mV (slow_cold) | 0.23 mV | extraction (`signoff/mdac1_core.toml`) | met |
+| Comparator offset sigma, 30 samples, outer taps (`comparator_offset`) | at most 4.0 mV | 3.73 mV (fast_cold) | 0.27 mV | schematic | met |
+| Comparator offset sigma, 30 samples, inner taps (project row) | at most 4.0 mV | 2.70 mV (fast_cold) | 1.30 mV | schematic | met |
+| Comparator decision for 1 mV, outer and inner taps (project rows) | at most 3.0 ns | 2.74 and 2.75 ns (slow_hot) | 0.25 ns | schematic | met |
+| Comparator array, threshold error of the outer and an inner stage-1 comparator (project row) | at most 3.0 mV | 3.06 mV (slow_cold, inner); 1.81 mV at slow_hot | -0.06 mV | schematic | open, met at three corners |
+| Comparator array, ladder tap error at the stage-1 strobe (project row) | at most 1.0 mV | 0.56 mV (fast_cold) | 0.44 mV | schematic | met |
+| Comparator array in hold, threshold error of two stage-2 comparators (project row) | at most 3.0 mV | 3.43 mV (slow_cold, comparator 13); 2.08 mV at slow_hot | -0.43 mV | schematic | open, met at three corners |
+| Comparator array in hold, ladder tap error at the stage-2 strobe (project row) | at most 1.0 mV | 2.62 mV (slow_cold); 0.70 mV at fast_cold | -1.62 mV | schematic | open, met at three corners |
+| Sampling instant of the stage-1 comparators against the MDAC's (project row) | at most 0.5 ns | 2.64 ns (slow_hot); 0.59 ns at fast_cold | -2.14 ns | schematic | open, missed at every corner |
+| Strobe delay after its phase (project rows) | 10 to 25 ns | 10.9 ns (fast_cold) to 23.0 ns (slow_hot) | 0.9 and 2.0 ns | schematic | met |
+| Dither step, r toggling against r held (project row) | at most 0.05% | 0.069% (slow_cold); 0.018% typical, 0.019% slow_hot, 0.023% fast_cold | -0.019% | schematic | open, met at three corners |
+| Phase margin, stage 1, differential and common mode | at least 60 and 45 deg | 67.1 deg (slow_cold) and 98.3 deg (slow_hot) | 7.1 and 53.3 deg | schematic | met |
+| Phase margin, stage 2, differential and common mode | at least 60 and 45 deg | 76.9 deg (slow_cold) and 97.8 deg (typical) | 16.9 and 52.8 deg | schematic | met |
+| Bias start-up after supply ramps of 1 us and 1 ms | at most 10 us | 0 us (in band before the ramp ends) | 10 us | schematic | met |
+| Input-referred noise, stretch (`input_noise`), estimate | at most 150 uVrms | 99.3 uVrms (slow_hot) | 50.7 uVrms | schematic | printed |
+| SNDR, SFDR, gain estimate, model gain | see `signoff/adc.limits.toml` | not measured | | | model not built |
+| Calibration logic bench and flow | see `signoff/adc.limits.toml` | not measured | | | logic not built |
 
-The whole converter converts at typical and slow_hot with the PRBS from co-simulation. At slow_cold and fast_cold the
-supply ramp now converges (a corner every nanosecond through it), but the stage-1 gain deck stops with a too small
-time step at a strobe (5.63 us and 5.87 us), so `linearity` and `dither_step_toggle` have no figure there. Six of the
-eight runs of `comparator_array_hold` stop the same way. At the stop that was examined, the step had grown to 1 ns over
-the quiet part of the phase just before 31 comparators fired (`doc/notes/reference-decoupling.md`). The stage-1
-comparator array misses by 0.06 mV at slow_cold, where the cell alone is 3.5 mV off at the inner taps without
-mismatch (`doc/notes/comparator-array-taps.md`).
+The whole converter converts at every corner with the PRBS from co-simulation. The decks carry a source on a node of
+their own whose PWL corners put a time-step breakpoint every nanosecond from 8 to 30 ns after each clock edge, where the
+strobes fall. Without it the step grew to about 1 ns over the quiet part of a phase, and the first step into a strobe
+failed with a too small time step at the cold corners (`doc/notes/reference-decoupling.md`).
 
-`.ci/run` prints each bench's ngspice analysis time and the total: 50,104 s in this run, on 8 cores shared by all the
-runs, and the `spec` check took 89 minutes. `adc_ramp` took 101 CPU-minutes at typical and 99 at slow_hot by its own
-accounting (`cpu_s`), against a budget of 30 (`doc/notes/adc-ramp-cpu.md`).
+Four rows are open. The dither step rests on one held conversion a side and scatters between runs
+(`doc/notes/dither-step.md`). The stage-1 comparator array misses by 0.06 mV at slow_cold, where the cell alone is
+3.5 mV off at the inner taps because its settle switches barely conduct near 0.6 V; three further attempts on the cell
+moved the outer comparator instead (`doc/notes/comparator-offset.md`). In hold at slow_cold the ladder taps stand 2.6 mV
+off at the stage-2 strobe, against 0.7 mV at the other corners, for a cause not yet found
+(`doc/notes/comparator-array-taps.md`). The comparators sample 0.6 to 2.6 ns before the MDAC, because the MDAC's top
+plates track faster than the 1.4 ns that the comparator's top-plate switch was matched to
+(`doc/notes/sampling-skew.md`).
+
+`.ci/run` prints each bench's ngspice analysis time and the total: 50,332 s in this run, on 8 cores shared by all the
+runs, and the whole of `.ci/run` took 73 minutes. `adc_ramp` took 73 CPU-minutes at typical (4,364 s) by its own
+accounting (`cpu_s`), against a budget of 30 (`doc/notes/adc-ramp-cpu.md`). The drawn core is 277.4 um by 190.1 um
+(52,720 um2) with 2,462 fF of extracted wiring capacitance.
 
 ## Getting started
 
-You need the machine's tools: ngspice 45 with the Icarus co-simulation library, Icarus Verilog, the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the project's sign-off command. Two commands do all the set-up on a fresh machine and run
+You need the machine's tools: ngspice 45 with the Icarus co-simulation library, Icarus Verilog, KLayout with its Python
+API, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Two commands do all the set-up on a fresh machine and run
 the work:
 
 | Command | What it does |
 |---|---|
 | `make convert` | Installs the Python packages, builds the co-simulated PRBS and runs the whole converter at the typical corner (`adc_ramp`) |
-| `make check` | The test command: installs and builds as above, runs the pytest cases, then `signoff run` on every configuration in `signoff/` |
+| `make check` | The test command: installs and builds as above, draws the stage-1 core, runs the pytest cases, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | Draws the stage-1 core (`build/gds/mdac1_core.gds`) and writes its LVS netlist; `make layout-png` redraws `doc/mdac1_core.png` |
 | `make -j8 crossings` | Outside CI: each block's shortest bench at the three crossings of `benches/crossings.toml`, written to `doc/crossings.md` |
 
 `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is
@@ -135,15 +146,34 @@ The rest of the calibration logic is specified but not built. It must keep these
 - `adc_ramp` writes the d1, d2, d3 and r of every conversion and the measured gain to `conversions.csv` in its run
   folder, so that the correction RTL can be judged on the codes of the transistor converter.
 
+## Drawn core
+
+The stage-1 MDAC core (`mdac1_core`: the OTA with its CMFB, both `cdac1` arrays and the reset switches) is drawn by
+`layout/mdac1_core.py`, which places the kit's PCells through KLayout and wires them with straight segments. The 74
+base cells of the two arrays sit in one common-centroid array of 13 by 6 with a ring of dummies tied to vss, so that
+the units, the dither cell and Cf of each side share that side's centroid (the script checks this on every build). The
+OTA's input pair is interdigitated on one centroid with shorted dummies, and each pair of CMFB sense capacitors is drawn
+alike and mirrored. The routing channel runs on Metal3 in bands under grounded tracks, so that the clocks, the output
+CMFB, the replica, the bias and the first-stage CMFB do not run beside each other
+(`doc/notes/mdac1-core-layout.md`).
+
+![Drawn stage-1 core](doc/mdac1_core.png)
+
+`signoff/mdac1_core.toml` runs DRC, LVS against the core's schematic without its estimated wire loads, a
+capacitance-only extraction, the settling row on the extraction at the four corners, and a planted layout fault. The
+other cells of the settling bench are its load and are simulated from their schematics. `signoff/adc.toml` still
+simulates the core's schematic, because the converter benches have not yet been run through on the extraction.
+
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and the row it names must then
-fail at some corner. Their first lines say that they are deliberate test bugs.
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and the check or row it names
+must then fail, at one corner at least. Their first lines say that they are deliberate test bugs.
 
-| Fault | Patch | Must fail | Seen when planted by hand (`signoff run --only faults`, 2026-12-21, schematic) |
+| Fault | Patch | Must fail | Seen when planted (2026-12-21) |
 |---|---|---|---|
-| Miller capacitors returned to the first-stage outputs, so the nulling resistors are bypassed | `ota_nulling_bypassed.patch` | `stability_stage1` | 58.4 deg at slow_cold against 60 |
-| Drain of the bias start-up device left unconnected | `bias_startup_open.patch` | `bias_startup` | the bias current stays out of its band (30 us printed) at typical, slow_cold and fast_cold; at slow_hot the core starts from leakage alone |
+| Miller capacitors returned to the first-stage outputs, so the nulling resistors are bypassed | `ota_nulling_bypassed.patch` | `stability_stage1` | 58.4 deg at slow_cold against 60 (schematic, `signoff run signoff/adc.toml --only faults`) |
+| Drain of the bias start-up device left unconnected | `bias_startup_open.patch` | `bias_startup` | the bias current stays out of its band (30 us printed) at typical, slow_cold and fast_cold; at slow_hot the core starts from leakage alone (schematic, same run) |
+| TopVia2 of one base cell (unit bp0) left out, so its top plate floats off topp | `mdac1_core_open_plate.patch` | `lvs` in `signoff/mdac1_core.toml` | 43 capacitors in the layout against 42 in the schematic, and an unmatched net (`signoff run signoff/mdac1_core.toml`) |
 
 ## Repository
 
@@ -153,9 +183,11 @@ fail at some corner. Their first lines say that they are deliberate test bugs.
 | `benches/` | ngspice decks, the `adc_ramp` command bench and its co-simulation wrapper |
 | `measure/` | Ramp fit, gain estimate and settling code, tested by `tests/` |
 | `rtl/` | The dither PRBS |
+| `layout/` | The KLayout script of the drawn stage-1 core |
 | `tools/` | gm/ID tables, level files, CPU-time report, crossings report |
-| `signoff/` | `adc.toml`, the locked `adc.limits.toml` and `pending` |
-| `doc/` | Design review table, design notes and the crossing runs (`crossings.md`, generated) |
+| `signoff/` | `adc.toml`, the locked `adc.limits.toml`, `mdac1_core.toml` for the drawn core, and `pending` |
+| `doc/` | Design review table, design notes, the crossing runs (`crossings.md`, generated) and the picture of the drawn core |
+| `tests/faults/` | The planted faults, as patches |
 
 The gm/ID tables come from `python3 tools/gmid.py --corner typical` (also `slow_hot`, `slow_cold`, `fast_cold`), which
 sweeps the kit's sg13_lv devices in ngspice and writes CSV files under `build/gmid/`. They are not committed.

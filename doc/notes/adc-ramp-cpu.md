@@ -32,3 +32,5 @@ A short copy with one deck of four conversions at typical and reltol 1e-4 took 1
 ## With the supply ramp in 1 ns steps
 
 In the CI run of 2026-12-21 on commit 60e59e8, where the supply ramp has a corner every nanosecond, a corner of `adc_ramp` took 101 CPU-minutes at typical and 99 at slow_hot by the processes' own accounting (`cpu_s`: 1335 s for the gain deck and about 2380 s for each converter deck at typical). At slow_cold and fast_cold the gain deck stopped after about 1250 s and took the converter decks down with it. The budget of 30 minutes is missed by more than three times. ngspice's analysis time over all benches was 50,104 s on 8 shared cores, and the `spec` check took 89 minutes.
+
+In the CI run of 2026-12-21 on commit d2b69dc, with the strobe-window breakpoints (reference-decoupling.md), every corner ran through and `adc_ramp` took 73 CPU-minutes at typical (`cpu_s` 4364 s: 972 s for the gain deck, about 1700 s for each converter deck), 70 at slow_hot, 76 at slow_cold and 74 at fast_cold. The breakpoints cut the typical gain deck from 1335 s to 972 s. Why they save time was not examined. The budget of 30 minutes is still missed by about 2.5 times.

@@ -45,3 +45,5 @@ The gain deck of `adc_ramp` was run alone at slow_cold and fast_cold on 2026-12-
 The stop with the 1 ns step came with the OSDI warning of an rsil segment in the ladder (`V(i1,c)` above its vmax), as before. So a short step everywhere is not what carries the deck. The breakpoints make ngspice restart its integration at first order with a small step in every strobe window, and that carried both cold decks, in less CPU than the unchanged gain deck took at typical in CI (1335 s). The figures of the two guided runs: dither step 0.069% at slow_cold and 0.023% at fast_cold, stage-1 gain with the units 0.99801 and 1.00444.
 
 `adc_ramp`, `comparator_array` and `comparator_array_hold` now carry the guide.
+
+In the CI run of 2026-12-21 on commit d2b69dc every deck of `adc_ramp` (all four corners), `comparator_array` and `comparator_array_hold` (eight runs each) ran through. The one crossing that had stopped, `comparator_array` at ff_passives_worst, ran through as well (`signoff sim benches/crossings.toml comparator_array --corner ff_passives_worst`, 2026-12-21): 0.31 mV threshold error and 0.49 mV tap error, both met.
