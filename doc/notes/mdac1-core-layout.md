@@ -153,4 +153,4 @@ The settling error on the extracted core is 0.0025 mV at typical and 0.0129 mV a
 
 ## Converter benches on the extraction
 
-`signoff/adc.toml` still simulates the core's schematic. Two benches were run on the extraction before the dummies were tied, through a configuration that includes `signoff/adc.toml` and gives `mdac1_core` its layout (2026-12-21, outside the project). `adc_ramp` at typical failed in all three decks with "Dynamic gmin stepping failed" at the start, after 933 s of CPU in its gain deck, and `comparator_array_hold` at typical (target 1) stopped with a too small time step at 17 ns, inside its supply ramp. Neither has been run on the drawing as it is now. They must run through at every corner before `signoff/adc.toml` gets the core's layout.
+`signoff/adc.toml` still simulates the core's schematic. Two benches were run on the extraction before the dummies were tied, through a configuration that includes `signoff/adc.toml` and gives `mdac1_core` its layout (2026-12-21, outside the project). `adc_ramp` at typical failed in all three decks with "Dynamic gmin stepping failed" at the start, after 933 s of CPU in its gain deck, and `comparator_array_hold` at typical (target 1) stopped with a too small time step at 17 ns, inside its supply ramp. On the drawing as it is now (commit 9ec3f0c, the same configuration, 2026-12-21) both ran through. `adc_ramp` at typical gave 0.68 LSB corrected (0.53 LSB on the schematic in CI), 0.84 LSB uncorrected, 0.80 mW and a dither step of 0.062% (0.018% on the schematic), in 4,050 s of CPU. `comparator_array_hold` at slow_cold, target 1, gave 2.66 mV threshold error and 2.63 mV tap error (2.81 mV and 2.62 mV on the schematic). The other corners and benches have not been run on the extraction, and they must run through before `signoff/adc.toml` gets the core's layout.
