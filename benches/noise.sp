@@ -37,8 +37,9 @@ vlo lo 0 0
 * Units 0 to 7 take the positive plates to vrefp and units 8 to 15 to vrefn, the negative
 * plates the other way. The dither latch holds while phs is low, so the operating point leaves
 * the dither plates on either reference. The DC closure below keeps the residue near zero
-* in both states, and the noise is the same.
-xdac bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15 bpd bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 bn12 bn13 bn14 bn15 bnd hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi hi lo hi lo vrefp vrefn vcm vdd 0 dac_switches
+* in both states, and the noise is the same. The strobe input is held low, as after a decision,
+* so the unit gates stay closed.
+xdac bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15 bpd bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 bn12 bn13 bn14 bn15 bnd hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi hi lo hi lo lo vrefp vrefn vcm vdd 0 dac_switches
 
 * stage 1 in the hold phase
 xs1 bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15 bpd bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 bn12 bn13 bn14 bn15 bnd outp1 outn1 vcmi vcm lo hi lo hi hi lo ibias1 vdd 0 mdac1_core

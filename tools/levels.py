@@ -43,7 +43,7 @@ def stage(name, title, sample, sample_b, early, early_b, amplify, amplify_b, str
              f"xbootp vinp {plates_p} {sample} {sample_b} vdd vss bootstrap",
              f"xbootn vinn {plates_n} {sample} {sample_b} vdd vss bootstrap", "",
              "* reference switches",
-             f"xdac {plates_p} bpd {plates_n} bnd {bus('d', UNITS)} {bus('db', UNITS)} {dither} {sample} {amplify} {amplify_b} "
+             f"xdac {plates_p} bpd {plates_n} bnd {bus('d', UNITS)} {bus('db', UNITS)} {dither} {sample} {amplify} {amplify_b} {strobe} "
              f"vrefp vrefn vcm vdd vss dac_switches", "",
              "* amplifier and capacitor array",
              f"xcore {plates_p} {dither_p} {plates_n} {dither_n} outp outn vcmi vcm {sample} {sample_b} {early} {early_b} "
