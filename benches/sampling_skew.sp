@@ -12,6 +12,7 @@
 .include ../ip/clockgen.sp
 .include $ROOT/ip/stage1.sp
 .include $ROOT/ip/stage2.sp
+.include strobe_guide.sp
 
 * conversion timing
 * Stage 1 samples as phase 1 ends, at tc0 and one and two periods later. Conversion 0 holds
@@ -93,9 +94,9 @@ xstage2 res1p res1n res2p res2n d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 d2_7 d2_8 d2_
 
 * flash comparators on the phases
 * Gate capacitance of the fifteen flash comparators' switches and tails, which share these phases.
-xflashp1 p1 0 cparasitic c=60f
-xflashp1b p1b 0 cparasitic c=120f
-xflashp1e p1e 0 cparasitic c=50f
+xflashp1 p1 0 cparasitic c=360f
+xflashp1b p1b 0 cparasitic c=660f
+xflashp1e p1e 0 cparasitic c=30f
 xflashp2 p2 0 cparasitic c=570f
 xflashp2b p2b 0 cparasitic c=570f
 xflashstb stb1b 0 cparasitic c=130f

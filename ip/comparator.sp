@@ -10,10 +10,12 @@ xcinn gaten botn cap_cmim w=10u l=10u
 * bottom plates to the signal while tracking
 * Each PMOS sits in its own n-well on the driven side. Near 0.6 V from 1.08 V neither device of a
 * switch with its well on vdd conducts well, and at slow_cold the plates missed the input by 16 mV.
-xtrpn botp track inp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ with the PMOS about 1 kohm over the input range, small against the top switch
-xtrpp botp trackb inp inp sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ carries the upper half of the range
-xtrnn botn track inn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches xtrpn
-xtrnp botn trackb inn inn sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches xtrpp
+* Their junctions ride on the bottom plates onto the taps, so they are no wider than the skew
+* needs. At 8 um and 16 um the stage-1 taps stood 1.03 mV off at the strobe at fast_cold.
+xtrpn botp track inp vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ with the PMOS about 1.8 kohm at 0.6 V and slow_cold, about 0.3 ns of the plate's lag
+xtrpp botp trackb inp inp sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.88p ps=13.36u pd=6.96u $ carries the upper half of the range, drain shared between its fingers
+xtrnn botn track inn vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ matches xtrpn
+xtrnp botn trackb inn inn sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.88p ps=13.36u pd=6.96u $ matches xtrpp
 
 * bottom plates to the taps once sampled
 * A 4 um NMOS beside the 10 um PMOS pulled every tap down by 10 mV as the switches closed,
@@ -24,9 +26,11 @@ xsenn botn settle refn vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u 
 xsenp botn settleb refn refn sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ matches xsepp
 
 * top plates to the bias while tracking
-* The top switch sets the tracking time constant, so it is long and narrow to match the MDAC top plates (1.4 ns).
-xtopp gatep sample bias vss sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ about 10 kohm at vcmi with the 150 fF plate
-xtopn gaten sample bias vss sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ matches xtopp
+* The top switch is xsrp's device and length on the same early phase, so the comparators sample
+* with the MDAC over the corners. Scaled by 150 fF against xsrp's 3.96 pF it would be 0.30 um,
+* but so narrow a finger conducts about a quarter less per width than xsrp's 4 um fingers.
+xtopp gatep sample bias vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u $ 0.4 um for xsrp's resistance ratio, 0.05 um more for the track switches' lag
+xtopn gaten sample bias vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u $ matches xtopp
 
 * tail
 * The floating top plates take the tail's kick through the input devices. A fast tail put

@@ -18,7 +18,7 @@ xota sumn sump outp outn vcm phs phsb pha phab ibias vdd vss ota
 * Cf stays across top plate and output in every phase. In phs the top plates sit at vcmi
 * and the outputs at vcm, which resets Cf, and phse opens the top plates first, so only
 * the top-plate switches' charge reaches the held signal and it is common mode.
-* 8 um for a 1.4 ns top-plate time constant against the input sampling
+* 8 um, which gives the top plates about 0.7 ns of lag at typical
 xsrp topp phse vcmi vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
 xsrn topn phse vcmi vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
 

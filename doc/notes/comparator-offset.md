@@ -37,7 +37,7 @@ An inner-tap decision check belongs beside comparator_offset before a third atte
 
 ## Attempt 3: switched-capacitor input and a PMOS StrongARM
 
-Met at every corner, and kept in `ip/comparator.sp`. A 150 fF cap_cmim a side tracks the input while its top plate is held at vcmi, the early phase samples it, the bottom plates then move to the two taps, and a PMOS-input StrongARM (inputs 8 um by 0.5 um, about 45 fF of gate each) compares the top plates. Near its threshold every comparator's gates sit at vcmi whatever its taps, so the outer and inner pairs see the same latch, and the inner-tap failure of attempt 2 is gone. The tail is weak (1.5 um by 0.4 um) to keep the strobe's kick on the floating gates small (see `comparator-tail-kick.md`).
+Met at every corner, and kept in `ip/comparator.sp`, where its track and top-plate switches were later resized for the sampling skew (see the last section). A 150 fF cap_cmim a side tracks the input while its top plate is held at vcmi, the early phase samples it, the bottom plates then move to the two taps, and a PMOS-input StrongARM (inputs 8 um by 0.5 um, about 45 fF of gate each) compares the top plates. Near its threshold every comparator's gates sit at vcmi whatever its taps, so the outer and inner pairs see the same latch, and the inner-tap failure of attempt 2 is gone. The tail is weak (1.5 um by 0.4 um) to keep the strobe's kick on the floating gates small (see `comparator-tail-kick.md`).
 
 | Corner | Outer sigma (mV) | Inner sigma (mV) | Outer, nominal (mV) | Inner, nominal (mV) | Slowest decision for 1 mV (ns) |
 |---|---|---|---|---|---|
@@ -121,3 +121,22 @@ The 30 sample decks of `signoff sim signoff/adc.toml comparator_offset --corner 
 | tail, resets and output latch | 0.43 | 0.44 |
 
 The latch pairs together contribute as much as the input pair, so the 3.0 mV target needs larger latch devices. Every larger latch tried decided 1 mV too slowly at slow_hot (full comparator_offset run deck copies, no mismatch): NMOS 4 um by 0.5 um took 3.28 ns, 3 um by 0.7 um 3.41 ns, 4 um by 1 um 4.52 ns, PMOS 6 um by 0.3 um 3.24 ns, and both enlarged 3.53 to 3.78 ns. A faster decision must come first, for example from a stronger tail once the tail's kick no longer sets the offset.
+
+## Sampling network matched to the MDAC
+
+The top-plate switches are now 0.45 um by 0.13 um (before 0.3 um by 0.5 um) and the track switches 8 um NMOS and 16 um PMOS in two fingers (before 1 um and 2 um), so that the comparators sample with the MDAC (`sampling-skew.md`). Neither switch conducts while the latch integrates, and the offset and the decision time did not move beyond a few tens of microvolts and picoseconds, except the inner offset at slow_cold. That one fell by 0.65 mV, because the faster tracking removes the memory of the previous comparison described under attempt 4.
+
+The present cell's figures come from `signoff sim signoff/adc.toml comparator_offset --corner fast_cold -j 2` (30 samples) and `--corner slow_hot --samples 0` and `--corner slow_cold --samples 0`, run on 2026-12-21 (schematic, at most 8.5 s of analysis time a deck). The earlier cell's figures come from the same decks with its subcircuit in place of the present one (`ngspice -b`, same day), so both see the same bias cell and the same mismatch draws.
+
+| Figure | Corner | Earlier cell | Present cell |
+|---|---|---|---|
+| Outer sigma, 30 samples (mV) | fast_cold | 3.77 | 3.79 |
+| Inner sigma, 30 samples (mV) | fast_cold | 2.72 | 2.70 |
+| Outer and inner offset, nominal (mV) | fast_cold | 4.03 and 0.35 | 4.06 and 0.36 |
+| Decision for 1 mV, outer and inner (ns) | fast_cold | 1.08 and 1.07 | 1.08 and 1.07 |
+| Outer and inner offset, nominal (mV) | slow_hot | 0.93 and -0.13 | 0.95 and -0.13 |
+| Decision for 1 mV, outer and inner (ns) | slow_hot | 2.74 and 2.76 | 2.74 and 2.76 |
+| Outer and inner offset, nominal (mV) | slow_cold | 0.61 and -3.66 | 0.63 and -3.01 |
+| Decision for 1 mV, outer and inner (ns) | slow_cold | 2.55 and 2.61 | 2.55 and 2.60 |
+
+The CI run of commit d2b69dc, with the bias cell of that commit, gave 3.73 mV (outer) and 2.70 mV (inner) at fast_cold and 2.74 ns at slow_hot. Earlier on 2026-12-21, with the earlier cell and another revision of the bias cell, the slow_hot deck decided in 2.61 ns. The decision time therefore follows the bias cell, not the sampling network.
