@@ -4,23 +4,32 @@
 .include ../ip/ladder.sp
 .include ../ip/clockgen.sp
 .include ../ip/bias.sp
+.include strobe_guide.sp
 
 * search timing, one comparison a conversion
-* The first decision only clears the latches. The input then moves against each decision
-* of the target comparator, halfway through phase 2, by a step that halves every conversion.
+* The input starts on the ideal threshold and the first decision already counts. 60 ns after
+* each phase-2 edge the input moves against the target comparator's decision by a step that
+* halves every conversion. Five decisions reach 7.75 mV either side and end within 0.25 mV of
+* the threshold; a threshold beyond that reach fails the run rather than print the clipped end.
 .param period=500n
 .param firstclock=200n
-.param steps=8
-.param firststep=8m
+.param steps=5
+.param firststep=4m
 .param window=2.5n
-.param windowstart={firstclock+period+400n}
-.param searchend={windowstart+(steps-1)*period+window+5n}
+.param windowstart={firstclock+period/2+60n}
+.param searchend={windowstart+(steps-1)*period+window+2n}
 .param gain={firststep*ln(2)/(period*(1-2**(-window/period)))}
 .param vth_target={target > 0.5 ? 0.03125 : 0.46875}
 .csparam vhalf={vdd/2}
 .csparam searchend={searchend}
-.csparam lastphase={searchend-200n}
+.csparam lastphase={windowstart+(steps-1)*period-100n}
+.csparam tquiet={firstclock+period/2+(steps-1)*period-2.5n}
 .csparam tstop={searchend}
+.csparam reach_mv={1000*firststep*(2-2**(1-steps))}
+.csparam laststep_mv={1000*firststep*2**(1-steps)}
+
+* solve with KLU, which took 12% less time than the default solver here
+.option klu
 
 * supply ramp, so the latches and the clock start from the ramp
 vsupply vdd 0 pwl(0 0 20n {vdd})
@@ -35,13 +44,6 @@ xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t
 * clock phases and top-plate bias
 vclock clocksrc 0 pulse(0 {vdd} {firstclock-0.5n} 1n 1n {period/2-1n} {period})
 rclock clocksrc clk 50
-
-* time-step guide, connected to nothing else
-* Its corners hold the time step to 1 ns from 8 to 30 ns after every clock edge, where the
-* strobes fall at every corner. After a quiet stretch the step had grown to about 1 ns, and the
-* first step into a strobe then failed with a too small time step.
-vguide guide 0 pwl(0 0 8n 0.0 9n 0.1 10n 0.0 11n 0.1 12n 0.0 13n 0.1 14n 0.0 15n 0.1 16n 0.0 17n 0.1 18n 0.0 19n 0.1 20n 0.0 21n 0.1 22n 0.0 23n 0.1 24n 0.0 25n 0.1 26n 0.0 27n 0.1 28n 0.0 29n 0.1 30n 0.0 {period/2} 0 r=0 td={firstclock-0.5n})
-
 xclock clk p1 p1b p1e p1eb p2 p2b p2e p2eb stb1b stb2b vdd 0 clockgen
 xbias vdd vdd vcmi vdd 0 bias
 xstb2load stb2b 0 cparasitic c=200f
@@ -166,175 +168,31 @@ xfl14l f14 0 cparasitic c=8f
 xfbl14l fb14 0 cparasitic c=8f
 
 .control
-save v(stb1b) v(p2) v(search) v(d8) v(d15) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30) v(t31) i(vsupply)
+save v(stb1b) v(search) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30) v(t31)
 tran 2n $&tstop
 
-* threshold after the last step
+* threshold after the last step, kept only inside the search's reach
+* Only a search whose decisions all went one way ends at its full reach.
 meas tran shift find v(search) at=$&searchend
-let threshold_shift_mv = shift*1000
+if abs(shift*1000) > reach_mv - laststep_mv
+  echo "comparator_array: search out of range, threshold beyond $&reach_mv mV"
+else
+  let threshold_shift_mv = shift*1000
+end
 let threshold_error_mv = abs(threshold_shift_mv)
 print threshold_shift_mv
 print threshold_error_mv
 
-* taps at the last strobe against their values 10 ns before the plates moved
-meas tran tphase when v(p2)=$&vhalf rise=1 td=$&lastphase
-let tquiet = tphase - 10e-9
+* taps at the last strobe against their values before the clock edge
+* The reference lies 2 ns before the clock edge, ahead of every phase edge at every corner.
 meas tran tstrobe when v(stb1b)=$&vhalf fall=1 td=$&lastphase
 let tap_error_mv = 0
-meas tran quiet1 find v(t1) at=$&tquiet
-meas tran strobe1 find v(t1) at=$&tstrobe
-if 1000*abs(strobe1-quiet1) > tap_error_mv
-  let tap_error_mv = 1000*abs(strobe1-quiet1)
-end
-meas tran quiet2 find v(t2) at=$&tquiet
-meas tran strobe2 find v(t2) at=$&tstrobe
-if 1000*abs(strobe2-quiet2) > tap_error_mv
-  let tap_error_mv = 1000*abs(strobe2-quiet2)
-end
-meas tran quiet3 find v(t3) at=$&tquiet
-meas tran strobe3 find v(t3) at=$&tstrobe
-if 1000*abs(strobe3-quiet3) > tap_error_mv
-  let tap_error_mv = 1000*abs(strobe3-quiet3)
-end
-meas tran quiet4 find v(t4) at=$&tquiet
-meas tran strobe4 find v(t4) at=$&tstrobe
-if 1000*abs(strobe4-quiet4) > tap_error_mv
-  let tap_error_mv = 1000*abs(strobe4-quiet4)
-end
-meas tran quiet5 find v(t5) at=$&tquiet
-meas tran strobe5 find v(t5) at=$&tstrobe
-if 1000*abs(strobe5-quiet5) > tap_error_mv
-  let tap_error_mv = 1000*abs(strobe5-quiet5)
-end
-meas tran quiet6 find v(t6) at=$&tquiet
-meas tran strobe6 find v(t6) at=$&tstrobe
-if 1000*abs(strobe6-quiet6) > tap_error_mv
-  let tap_error_mv = 1000*abs(strobe6-quiet6)
-end
-meas tran quiet7 find v(t7) at=$&tquiet
-meas tran strobe7 find v(t7) at=$&tstrobe
-if 1000*abs(strobe7-quiet7) > tap_error_mv
-  let tap_error_mv = 1000*abs(strobe7-quiet7)
-end
-meas tran quiet8 find v(t8) at=$&tquiet
-meas tran strobe8 find v(t8) at=$&tstrobe
-if 1000*abs(strobe8-quiet8) > tap_error_mv
-  let tap_error_mv = 1000*abs(strobe8-quiet8)
-end
-meas tran quiet9 find v(t9) at=$&tquiet
-meas tran strobe9 find v(t9) at=$&tstrobe
-if 1000*abs(strobe9-quiet9) > tap_error_mv
-  let tap_error_mv = 1000*abs(strobe9-quiet9)
-end
-meas tran quiet10 find v(t10) at=$&tquiet
-meas tran strobe10 find v(t10) at=$&tstrobe
-if 1000*abs(strobe10-quiet10) > tap_error_mv
-  let tap_error_mv = 1000*abs(strobe10-quiet10)
-end
-meas tran quiet11 find v(t11) at=$&tquiet
-meas tran strobe11 find v(t11) at=$&tstrobe
-if 1000*abs(strobe11-quiet11) > tap_error_mv
-  let tap_error_mv = 1000*abs(strobe11-quiet11)
-end
-meas tran quiet12 find v(t12) at=$&tquiet
-meas tran strobe12 find v(t12) at=$&tstrobe
-if 1000*abs(strobe12-quiet12) > tap_error_mv
-  let tap_error_mv = 1000*abs(strobe12-quiet12)
-end
-meas tran quiet13 find v(t13) at=$&tquiet
-meas tran strobe13 find v(t13) at=$&tstrobe
-if 1000*abs(strobe13-quiet13) > tap_error_mv
-  let tap_error_mv = 1000*abs(strobe13-quiet13)
-end
-meas tran quiet14 find v(t14) at=$&tquiet
-meas tran strobe14 find v(t14) at=$&tstrobe
-if 1000*abs(strobe14-quiet14) > tap_error_mv
-  let tap_error_mv = 1000*abs(strobe14-quiet14)
-end
-meas tran quiet15 find v(t15) at=$&tquiet
-meas tran strobe15 find v(t15) at=$&tstrobe
-if 1000*abs(strobe15-quiet15) > tap_error_mv
-  let tap_error_mv = 1000*abs(strobe15-quiet15)
-end
-meas tran quiet16 find v(t16) at=$&tquiet
-meas tran strobe16 find v(t16) at=$&tstrobe
-if 1000*abs(strobe16-quiet16) > tap_error_mv
-  let tap_error_mv = 1000*abs(strobe16-quiet16)
-end
-meas tran quiet17 find v(t17) at=$&tquiet
-meas tran strobe17 find v(t17) at=$&tstrobe
-if 1000*abs(strobe17-quiet17) > tap_error_mv
-  let tap_error_mv = 1000*abs(strobe17-quiet17)
-end
-meas tran quiet18 find v(t18) at=$&tquiet
-meas tran strobe18 find v(t18) at=$&tstrobe
-if 1000*abs(strobe18-quiet18) > tap_error_mv
-  let tap_error_mv = 1000*abs(strobe18-quiet18)
-end
-meas tran quiet19 find v(t19) at=$&tquiet
-meas tran strobe19 find v(t19) at=$&tstrobe
-if 1000*abs(strobe19-quiet19) > tap_error_mv
-  let tap_error_mv = 1000*abs(strobe19-quiet19)
-end
-meas tran quiet20 find v(t20) at=$&tquiet
-meas tran strobe20 find v(t20) at=$&tstrobe
-if 1000*abs(strobe20-quiet20) > tap_error_mv
-  let tap_error_mv = 1000*abs(strobe20-quiet20)
-end
-meas tran quiet21 find v(t21) at=$&tquiet
-meas tran strobe21 find v(t21) at=$&tstrobe
-if 1000*abs(strobe21-quiet21) > tap_error_mv
-  let tap_error_mv = 1000*abs(strobe21-quiet21)
-end
-meas tran quiet22 find v(t22) at=$&tquiet
-meas tran strobe22 find v(t22) at=$&tstrobe
-if 1000*abs(strobe22-quiet22) > tap_error_mv
-  let tap_error_mv = 1000*abs(strobe22-quiet22)
-end
-meas tran quiet23 find v(t23) at=$&tquiet
-meas tran strobe23 find v(t23) at=$&tstrobe
-if 1000*abs(strobe23-quiet23) > tap_error_mv
-  let tap_error_mv = 1000*abs(strobe23-quiet23)
-end
-meas tran quiet24 find v(t24) at=$&tquiet
-meas tran strobe24 find v(t24) at=$&tstrobe
-if 1000*abs(strobe24-quiet24) > tap_error_mv
-  let tap_error_mv = 1000*abs(strobe24-quiet24)
-end
-meas tran quiet25 find v(t25) at=$&tquiet
-meas tran strobe25 find v(t25) at=$&tstrobe
-if 1000*abs(strobe25-quiet25) > tap_error_mv
-  let tap_error_mv = 1000*abs(strobe25-quiet25)
-end
-meas tran quiet26 find v(t26) at=$&tquiet
-meas tran strobe26 find v(t26) at=$&tstrobe
-if 1000*abs(strobe26-quiet26) > tap_error_mv
-  let tap_error_mv = 1000*abs(strobe26-quiet26)
-end
-meas tran quiet27 find v(t27) at=$&tquiet
-meas tran strobe27 find v(t27) at=$&tstrobe
-if 1000*abs(strobe27-quiet27) > tap_error_mv
-  let tap_error_mv = 1000*abs(strobe27-quiet27)
-end
-meas tran quiet28 find v(t28) at=$&tquiet
-meas tran strobe28 find v(t28) at=$&tstrobe
-if 1000*abs(strobe28-quiet28) > tap_error_mv
-  let tap_error_mv = 1000*abs(strobe28-quiet28)
-end
-meas tran quiet29 find v(t29) at=$&tquiet
-meas tran strobe29 find v(t29) at=$&tstrobe
-if 1000*abs(strobe29-quiet29) > tap_error_mv
-  let tap_error_mv = 1000*abs(strobe29-quiet29)
-end
-meas tran quiet30 find v(t30) at=$&tquiet
-meas tran strobe30 find v(t30) at=$&tstrobe
-if 1000*abs(strobe30-quiet30) > tap_error_mv
-  let tap_error_mv = 1000*abs(strobe30-quiet30)
-end
-meas tran quiet31 find v(t31) at=$&tquiet
-meas tran strobe31 find v(t31) at=$&tstrobe
-if 1000*abs(strobe31-quiet31) > tap_error_mv
-  let tap_error_mv = 1000*abs(strobe31-quiet31)
+foreach tap 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  meas tran quiet$tap find v(t$tap) at=$&tquiet
+  meas tran strobe$tap find v(t$tap) at=$&tstrobe
+  if 1000*abs(strobe$tap - quiet$tap) > tap_error_mv
+    let tap_error_mv = 1000*abs(strobe$tap - quiet$tap)
+  end
 end
 print tap_error_mv
 

@@ -49,3 +49,30 @@ With the strobe-window breakpoints (reference-decoupling.md) all eight runs of `
 | fast_cold | 0.42 | 0.70 | 0.35 | 0.69 |
 
 Both rows miss at slow_cold only, where the taps stand 2.6 mV off at the stage-2 strobe against at most 0.7 mV elsewhere. The stage-1 array (`comparator_array`) has 0.14 mV of tap error at slow_cold, so the difference lies in what the stage-2 case adds: the sixteen stage-2 bottom plates arriving on the taps in phase 1 while the stage-1 and flash plates leave them, and the DAC switching of stage 1. Which of them leaves the taps off at slow_cold was not run.
+
+## Stage-2 strobe at slow_cold: the reference instant
+
+The tap error of `comparator_array_hold` at slow_cold comes from the instant that the testbench took as the taps' quiet value, not from the ladder.
+
+The testbench compared each tap at the stage-2 strobe with its value 10 ns before phase 1 rose. The gap from phase 2 falling to phase 1 rising is 10.0 ns at slow_cold with the circuits of the CI run and 10.2 ns with those of the work tree, against 7.1 ns at typical, so at slow_cold the reference landed on the falling edge of phase 2. On that edge the settle switches of the sixteen stage-1 and fifteen flash comparators turn off, and their gate charge lifts every tap by up to 2.8 mV for about 1 ns. The taps were read at the top of that kick and compared with their settled value at the strobe, which showed as an error of the opposite sign over the whole ladder. The references moved by less than 0.06 mV, and the bottom plates of stage-2 comparator 8 had settled on their taps within 0.1 mV 6 ns after phase 1 rose.
+
+Short copies of the target-0 testbench (to 1.26 us, two stage-2 strobes) wrote every tap, vrefp, vrefn, the bottom plates of the sixteen stage-2 comparators and of one stage-1 and one flash comparator, the phases, the strobes and the DAC connect signals. They ran on 2026-12-21 (schematic), once with the circuits of the CI run (commit d2b69dc, largest step 5 ns and time step 1 ns, because with a 2 ns time step that copy stopped with a too small time step at 260 ns) and once with the circuits in the work tree at that time, whose comparator has wider track switches and whose DAC switches connect after the strobe. Worst tap error at the stage-2 strobe against each reference:
+
+| Circuits, corner | Gap (ns) | Taps at the reference, t16 (mV) | 10 ns before phase 1 (mV) | 2 ns before the clock edge (mV) |
+|---|---|---|---|---|
+| CI run, slow_cold | 10.01 | +2.0 | 2.82 and 2.65 | 0.28 and 0.08 |
+| work tree, slow_cold | 10.18 | +1.0 | 1.71 and 1.49 | 0.17 and 0.17 |
+| work tree, typical | 7.09 | 0.0 | 0.67 and 0.72 | 0.67 and 0.72 |
+
+The first column of figures is the lift of the centre tap at the old reference against its value before the clock edge. The two figures in each cell are the first and the second stage-2 strobe.
+
+Both testbenches now take the reference 2 ns before the clock edge that ends the previous phase, ahead of every phase edge at every corner. The ladder itself settles no worse at slow_cold than at typical, so no change of a cell follows from this case. With the corrected reference `signoff sim signoff/adc.toml comparator_array comparator_array_hold --corner C` gave on 2026-12-21 (schematic, work-tree circuits, `build/h3-final-typical` and `build/h3-final-slow_cold`):
+
+| Bench, corner | Taps, target 0 (mV) | Taps, target 1 (mV) |
+|---|---|---|
+| comparator_array_hold, typical | 0.72 | 0.73 |
+| comparator_array_hold, slow_cold | 0.33 | 0.36 |
+| comparator_array, typical | 0.75 | 0.86 |
+| comparator_array, slow_cold | 0.50 | 0.62 |
+
+`comparator_array` read 0.41 and 0.51 mV at slow_cold with its old reference 10 ns before phase 2 rose, and the same figures as now at typical. The threshold of the stage-2 comparators at slow_cold (-2.52 and -2.75 mV in the same runs) does not come from the taps, whose error at the strobe is a tenth of it.
