@@ -14,10 +14,11 @@ from measure import gain, rampfit  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD = 500e-9
-RAMP = 2e-6
 # The supply's PWL has a corner every nanosecond through the ramp, which holds ngspice's step
-# there to 1 ns: with its 5 ns largest step the gain deck lost convergence in the ramp at
+# there to 1 ns: with its 5 ns largest step the decks lost convergence in the ramp at
 # slow_cold and fast_cold (see doc/notes/adc-ramp-supply-ramp.md). The conversions keep 5 ns.
+# A 2 us ramp took a third of a deck's time steps, so the ramp is 0.5 us.
+RAMP = 0.5e-6
 RAMP_STEP = 1e-9
 # A source on a node of its own puts time-step breakpoints from 8 to 30 ns after every clock
 # edge, where the strobes fall at every corner. After a quiet stretch the step had grown to
@@ -38,10 +39,15 @@ DECK_CONVERSIONS = 6
 CONCURRENT = 3
 CONVERT_CYCLES = WARMUP + DECK_CONVERSIONS + 1
 
-# gain deck: input and r per conversion. A residue is taken as stage 2 samples it, so
-# whether r toggled is judged against the next conversion's r, launched on that edge.
+# gain deck: r per conversion at one input. A residue is taken as stage 2 samples it, when
+# p2e falls. A nanosecond later the switches that open with p2 kick the stage-1 output
+# by several percent of the residue, which stage 2 no longer sees. Whether r toggled is then
+# judged against the next conversion's r, launched on the clock edge just after. The eight
+# counted conversions take each of the eight triples of previous, own and next r once, because
+# the residue also remembers the r before it, and a plan that ties the previous r to the next
+# one reads that memory as a toggle.
 GAIN_INPUT_MV = 10.0
-GAIN_PLAN = [(GAIN_INPUT_MV, bit) for bit in (1, 0, 1, 0, 0, 1, 1)] + [(-GAIN_INPUT_MV, bit) for bit in (0, 1, 0)]
+GAIN_BITS = (0, 0, 0, 1, 0, 1, 1, 1, 0, 0)
 
 # The decks run at reltol 1e-4 with KLU. At 3e-4, which took about half the steps, the cold
 # corners lost Newton convergence on vdd where the clock generator and the latches wake up,
@@ -158,13 +164,13 @@ vguide guide 0 {strobe_guide()}
 
 
 def gain_deck(env):
-    cycles = len(GAIN_PLAN) - 1
-    levels = [mv / 1000 for mv, _ in GAIN_PLAN]
+    cycles = len(GAIN_BITS) - 1
+    levels = [GAIN_INPUT_MV / 1000] * len(GAIN_BITS)
     stop = clock_edge(cycles) + 20e-9
     measures = ["let res = v(res1p) - v(res1n)"]
     for cycle in range(cycles):
         start = clock_edge(cycle) + PERIOD / 2
-        measures.append(f"meas tran tp2_{cycle} when v(p2)={env['vdd'] / 2} fall=1 from={start:.4e}")
+        measures.append(f"meas tran tp2_{cycle} when v(p2e)={env['vdd'] / 2} fall=1 from={start:.4e}")
         measures.append(f"meas tran res_{cycle} find res at=$&tp2_{cycle}")
     return f"""stage-1 gain with its real loads
 {common(env)}
@@ -175,7 +181,7 @@ rinp inp_src vinp 50
 rinn inn_src vinn 50
 
 * dither bit from a logic output, 1 ns edges
-vr r_src 0 pwl({bits_pwl([bit for _, bit in GAIN_PLAN], env['vdd'])})
+vr r_src 0 pwl({bits_pwl(GAIN_BITS, env['vdd'])})
 rr r_src dither 200
 
 * stage 1 loaded by stage 2
@@ -183,7 +189,7 @@ rr r_src dither 200
 vss vss 0 0
 
 .control
-save v(res1p) v(res1n) v(p2)
+save v(res1p) v(res1n) v(p2e)
 tran 1n {stop:.4e} 0 5n
 {chr(10).join(measures)}
 rusage time
@@ -193,27 +199,22 @@ rusage time
 
 
 def gain_figures(values, vref):
-    toggled = {bit: [] for bit in (0, 1)}
-    held = {bit: [] for bit in (0, 1)}
-    by_input = {level: {0: [], 1: []} for level in (GAIN_INPUT_MV, -GAIN_INPUT_MV)}
-    for cycle in range(1, len(GAIN_PLAN) - 1):
-        (level, bit), following = GAIN_PLAN[cycle], GAIN_PLAN[cycle + 1][1]
-        residue = values[f"res_{cycle}"]
-        by_input[level][bit].append(residue)
-        if level > 0:
-            (toggled if following != bit else held)[bit].append(residue)
-    if not all(toggled.values()) or not all(held.values()) or not all(all(sides.values()) for sides in by_input.values()):
-        sys.exit("adc_ramp: the gain plan lacks a toggled, held or second-input conversion")
+    """Dither-path gain over every counted conversion, and apart for r toggled and r held."""
+    kinds = {kind: {0: [], 1: []} for kind in ("toggled", "held")}
+    for cycle in range(1, len(GAIN_BITS) - 1):
+        bit, following = GAIN_BITS[cycle], GAIN_BITS[cycle + 1]
+        kinds["toggled" if following != bit else "held"][bit].append(values[f"res_{cycle}"])
+    if any(len(residues) < 2 for sides in kinds.values() for residues in sides.values()):
+        sys.exit("adc_ramp: the gain plan needs two toggled and two held conversions of each r")
 
     def mean(items):
         return sum(items) / len(items)
 
-    alpha_d_toggled = gain.step_gain(mean(toggled[1]), mean(toggled[0]), vref)
-    alpha_d_held = gain.step_gain(mean(held[1]), mean(held[0]), vref)
-    slopes = [(mean(by_input[GAIN_INPUT_MV][bit]) - mean(by_input[-GAIN_INPUT_MV][bit])) / (8 * 2 * GAIN_INPUT_MV / 1000)
-              for bit in (0, 1)]
-    return {"gain_dither": alpha_d_toggled, "gain_dither_held": alpha_d_held, "gain_units": mean(slopes),
-            "dither_step_pct": 100 * abs(alpha_d_toggled - alpha_d_held) / alpha_d_held}
+    figures = {f"gain_dither_{kind}": gain.step_gain(mean(sides[1]), mean(sides[0]), vref) for kind, sides in kinds.items()}
+    figures["gain_dither"] = gain.step_gain(mean(kinds["toggled"][1] + kinds["held"][1]),
+                                            mean(kinds["toggled"][0] + kinds["held"][0]), vref)
+    figures["dither_step_pct"] = 100 * abs(figures["gain_dither_toggled"] - figures["gain_dither_held"]) / figures["gain_dither_held"]
+    return figures
 
 
 def deck_levels(deck):
@@ -240,11 +241,17 @@ def convert_deck(env, deck):
             for bit in range(width):
                 measures.append(f"meas tran {name}_{index}_{bit} find v({prefix}{bit}) at={instant:.5e}")
         measures.append(f"meas tran r_{index} find v(dither) at={clock_edge(cycle) + 100e-9:.5e}")
+
+        # read the residue as stage 2 samples it, where p2e falls
+        measures.append(f"meas tran tp2_{index} when v(xadc.p2e)={env['vdd'] / 2} fall=1 from={clock_edge(cycle) + PERIOD / 2:.5e}")
+        measures.append(f"meas tran res_{index} find res at=$&tp2_{index}")
+
     window = power_window()
     for source, node in SUPPLIES.items():
         measures.append(f"let power_{source} = -v({node}) * i({source})")
         measures.append(f"meas tran p_{source} avg power_{source} from={window[0]:.5e} to={window[1]:.5e}")
-    saved = " ".join(f"v({node})" for node in convert_ports() + ["dither", *SUPPLIES.values()])
+    saved = " ".join(f"v({node})" for node in convert_ports() + ["dither", "xadc.res1p", "xadc.res1n", "xadc.p2e",
+                                                                   *SUPPLIES.values()])
     return f"""whole converter, conversions {deck * DECK_CONVERSIONS} to {deck * DECK_CONVERSIONS + len(levels_mv) - 1}
 {common(env)}
 * differential input through 50 ohm a side
@@ -270,6 +277,7 @@ vss vss 0 0
 .control
 save {saved} {" ".join(f"i({source})" for source in SUPPLIES)}
 tran 1n {stop:.4e} 0 5n
+let res = v(xadc.res1p) - v(xadc.res1n)
 {chr(10).join(measures)}
 rusage time
 .endc
@@ -413,7 +421,7 @@ def main():
     values = run_all(decks, folder)
 
     figures = gain_figures(values["stage1_gain"], vref)
-    for name in ("gain_units", "gain_dither", "gain_dither_held"):
+    for name in ("gain_dither", "gain_dither_toggled", "gain_dither_held"):
         print(f"{name} = {figures[name]:.6f}")
     print(f"dither_step_pct = {figures['dither_step_pct']:.5f}")
 
@@ -424,18 +432,32 @@ def main():
         print(f"power_{source}_mw = {watts * 1e3:.4f}")
     print(f"power_mw = {sum(shares.values()) * 1e3:.4f}")
 
-    # decode, check the dither and fit the line
+    # decode and check the dither
     deck_rows = [decode(converts[deck], env["vdd"], len(deck_levels(deck))) for deck in range(count)]
     check_dither_pattern([[row[2] for row in rows] for rows in deck_rows])
     rows = [row for rows in deck_rows for row in rows]
+
+    # fit the input, DAC and dither paths to the converter's own residues
+    residues = [converts[deck][f"res_{index}"] for deck in range(count) for index in range(len(deck_levels(deck)))]
+    try:
+        paths = gain.path_gains([mv / 1000 for mv in LEVELS_MV], [row[0] for row in rows], [row[2] for row in rows],
+                                residues, vref)
+    except ValueError as error:
+        sys.exit(f"adc_ramp: {error}")
+    for name in ("gain_input", "gain_dac"):
+        print(f"{name} = {paths[name]:.6f}")
+    print(f"gain_dither_converter = {paths['gain_dither']:.6f}")
+    print(f"residue_fit_rms_mv = {paths['fit_rms_v'] * 1e3:.4f}")
+
+    # correct with the gain deck's dither gain and fit the line
     inputs = [mv / 1000 / (vref * 2 * LSB) for mv in LEVELS_MV]
     codes = [rampfit.corrected_code(k1, b, r, figures["gain_dither"]) for k1, b, r, _ in rows]
     raw = [rampfit.corrected_code(k1, b, r, 1.0) for k1, b, r, _ in rows]
     errors = rampfit.line_errors(inputs, codes)
     record(folder / "conversions.csv", inputs, rows, figures["gain_dither"])
-    print("adc_ramp: input_lsb k1 B r code error")
-    for x, (k1, b, r, _), code, error in zip(inputs, rows, codes, errors):
-        print(f"adc_ramp: {x:9.2f} {k1:3d} {b:6.1f} {r:+d} {code:9.2f} {error:+6.2f}")
+    print("adc_ramp: input_lsb k1 B r residue_mv code error")
+    for x, (k1, b, r, _), residue, code, error in zip(inputs, rows, residues, codes, errors):
+        print(f"adc_ramp: {x:9.2f} {k1:3d} {b:6.1f} {r:+d} {residue * 1e3:9.3f} {code:9.2f} {error:+6.2f}")
     print(f"uncorrected_error_lsb = {rampfit.max_line_error(inputs, raw):.4f}")
     print(f"max_error_lsb = {rampfit.max_line_error(inputs, codes):.4f}")
 

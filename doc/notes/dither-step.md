@@ -33,3 +33,11 @@ Not mended. The row stays in `signoff/pending` with its figures.
 In the CI run of 2026-12-21 on commit 60e59e8 (ladder of 50 ohm segments and 2 pF a tap, 150 pF a reference, supply ramp in 1 ns steps) the row read 0.017% at typical and 0.019% at slow_hot, within its 0.05%, while a `signoff sim` at slow_cold with the earlier ladder read 0.074%. A figure that moves between 0.017% and 0.074% with changes far from the dither cell fits the reading above: the row, as measured from one held conversion a side, follows what the conversions before left behind. The gain deck stops at slow_cold and fast_cold in the same CI run, so the row stays pending.
 
 With the strobe-window breakpoints (reference-decoupling.md) the gain deck runs through at the cold corners. `signoff sim signoff/adc.toml adc_ramp` on 2026-12-21 (schematic, circuits of commit 2492d3b) read 0.069% at slow_cold and 0.023% at fast_cold. The slow_cold figure misses the row. The residues of one held conversion a side still decide it, so the next attempt is to hold r for more conversions of each sign in the gain deck and average them, which costs about a CPU-minute a conversion at the cold corners.
+
+## Cause found: the plan tied the previous r to the next one
+
+The gain deck now holds eight counted conversions at +10 mV and reads each kind (r toggled at the next edge, r held) as the mean of two conversions of each r. With r = 1, 0, 0, 1, 1, 0, 0, 1, 1, 0 it read 0.058% at slow_cold (`signoff sim signoff/adc.toml adc_ramp --corner slow_cold` on 2026-12-21, circuits of commit 6de9c96 with the bias cell in fingers and the stage-1 core from its extraction). The residues showed why. In that plan every conversion whose next r differs also has a previous r equal to its own, and every held one a previous r that differs. The residue with r = 1 is 35 uV higher after r = 1 than after r = 0, so the row read the memory of the previous r as a toggle.
+
+## Fix
+
+The plan is r = 0, 0, 0, 1, 0, 1, 1, 1, 0, 0, whose eight counted conversions take each triple of previous, own and next r exactly once. The memory of the previous r then falls equally on both kinds. A hand run of the gain deck alone with this plan (same circuits, slow_cold, 537 s of analysis time) read 0.0099%, with the toggled and held dither gains at 0.99262 and 0.99272. The residues still differ by up to 45 uV with the previous r, which the calibration sees as a small code-dependent error of the dither path and which the plan now averages out of the row.
