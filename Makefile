@@ -50,7 +50,7 @@ signoff: rtl
 # A run that fails is kept and listed, so that doc/crossings.md can record it.
 CROSSINGS := ff_hot_low ss_passives_best ff_passives_worst
 CROSSING_BENCHES := ota_loop mdac1_settling comparator_offset clockgen_phases bias_startup bootstrap_track \
-	dac_switches_settle comparator_array
+	dac_switches_settle comparator_array comparator_array_hold sampling_skew
 CROSSING_LOGS := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),$(BUILD)/crossings/$(b)-$(c).log))
 CROSSINGS_RUN ?= make crossings of $(shell date -u +%F) on commit $(shell git rev-parse --short HEAD 2>/dev/null)
 CROSSINGS_REPORT = $(PYTHON) tools/crossings_report.py doc/crossings.md "$(CROSSINGS_RUN)" $(CROSSING_LOGS)

@@ -134,3 +134,45 @@ names the test or run that covers it, and says where that test is not built or n
        (fast_cold) to 2.64 ns (slow_hot) on the schematic, because the MDAC's top plates track with 0.72 ns at typical,
        not 1.4 ns, and the two switches scale differently over the corners (``doc/notes/sampling-skew.md``). The model
        case with the measured skew is not built yet.
+   * - The stage-1 unit plates connected to the references when phase 2 rose, while the comparators' latches change
+       only at the strobe 11 to 23 ns later, so the plates first took the previous conversion's code. At slow_cold a
+       change from +60 mV to -480 mV left the residue 700 mV off 40 ns into phase 2, and a summing node pulled near
+       ground drew a code-dependent current through its reset switch. The settling bench stepped the plates straight
+       to the final code and could not show it.
+     - Serious
+     - Each stage's unit gates close on a delayed copy of the stage's strobe, gated by its amplify phase, so the plates
+       float until the decision and connect once (``doc/notes/dac-switch-timing.md``).
+     - ``mdac1_settling`` drives stage 1 through the real clock generator, bootstrapped switches and ``dac_switches``,
+       with the opposite full-scale code until the strobe, on the extraction at every corner (``settling_error``), and
+       ``dac_switches_settle`` prints the gate delays. Figures in the README.
+   * - The comparators' sampling network was matched to a top-plate lag of 1.4 ns that the MDAC does not have (0.72 ns
+       at typical), and its 0.3 um by 0.5 um top switch and 1 kohm track switches scale over the corners unlike the
+       MDAC's 8 um by 0.13 um switch. The skew was 0.59 to 2.64 ns, 8.2 mV of threshold at 1 MHz full scale.
+     - Serious
+     - The comparator's top switch is the MDAC's device and length on the same early phase, its width scaled to the
+       capacitance, and its track switches add about 0.2 ns (``doc/notes/sampling-skew.md``).
+     - ``sampling_skew`` at every corner (project row, at most 0.5 ns) and at the crossings. Figures in the README and
+       ``doc/crossings.md``.
+   * - The redundancy is judged on the offset sigma alone, while the array shows systematic threshold errors of up to
+       3.4 mV, so the outer comparators can reach about 16 mV against +-15.6 mV with 3 sigma, the skew and the OTA
+       offset.
+     - Moderate
+     - The model takes the measured systematic errors, sigma and skew and prints each stage's worst threshold error
+       against the redundancy.
+     - The model's redundancy figure and its sine at 0.45 fs. Not built yet.
+   * - Two devices of the bias cell were single 16 um fingers, while the kit's model does not scale a single finger
+       with its width. Drawn as 4 um fingers, the core ran at 2.4 uA at slow_cold (the cell had leaned on the wide
+       finger's extra current), under the 5 uA that ``bias_startup`` requires.
+     - Moderate
+     - Every bias device is drawn in fingers of its reference width, with K = 8, 12.4 kohm of degeneration and a stronger
+       start-up pull-up (``doc/notes/bias-start-up.md``).
+     - ``bias_startup`` at every corner and the crossings, and ``ota_loop``, ``mdac1_settling`` and ``noise``, which
+       read vcmi and the OTA currents, in CI.
+   * - CI ran at 88% of the landing's 120 minutes on one machine before the model, the logic and the extracted core
+       were added. ``adc_ramp`` took 64% of the analysis time and the two array benches 28%.
+     - Serious
+     - Each bench carries only the circuit and the conversions that its rows read: a 0.5 us supply ramp, a gain deck of
+       ten conversions, and array searches of five decisions from the ideal threshold
+       (``doc/notes/adc-ramp-cpu.md``, ``doc/notes/comparator-array-cpu.md``).
+     - ``.ci/run`` prints each bench's analysis time, ``adc_ramp``'s ``cpu_s`` a corner, and its own wall time. Figures
+       in the README.

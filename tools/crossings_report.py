@@ -12,8 +12,8 @@ UNMEASURED = re.compile(r"^row (\S+), not measured: (.*)$")
 def rows_of(log, bench, corner):
     """Row lines, the bench's figure line and any failure line of one run's log."""
     lines = log.read_text(errors="replace").splitlines()
-    rows = [(m[1], m[2], m[4] + m[6]) for m in (ROW.match(line) for line in lines) if m]
-    rows += [(m[1], "not measured", m[2]) for m in (UNMEASURED.match(line) for line in lines) if m]
+    rows = [(m[1], m[2], m[4] + m[6], m[3]) for m in (ROW.match(line) for line in lines) if m]
+    rows += [(m[1], "not measured", m[2], "") for m in (UNMEASURED.match(line) for line in lines) if m]
     figures = [line.split(": ", 1)[1] for line in lines
                if line.startswith(f"{bench} {corner}:") or line.startswith(f"{bench} {corner} ") and ": " in line]
     failed = [line for line in lines if line.startswith("crossing run failed")]
@@ -27,23 +27,24 @@ def main():
     out, run = pathlib.Path(sys.argv[1]), sys.argv[2]
     logs = sorted(pathlib.Path(arg) for arg in sys.argv[3:])
     lines = ["# Crossings", "",
-             "Written by `tools/crossings_report.py` from the logs of `make crossings` (schematic, "
-             "`benches/crossings.toml`); edit that script or rerun, not this file.", "",
-             f"Runs: {run}. Every figure comes from the schematic on transistors.", "",
-             "| Bench | Crossing | Row | Figure | Verdict |", "|---|---|---|---|---|"]
+             "Written by `tools/crossings_report.py` from the logs of `make crossings` "
+             "(`benches/crossings.toml`); edit that script or rerun, not this file.", "",
+             f"Runs: {run}. Benches that hold the stage-1 core simulate its extraction, and every other cell "
+             "its schematic on transistors. The source column says which a row was judged on.", "",
+             "| Bench | Crossing | Row | Figure | Source | Verdict |", "|---|---|---|---|---|---|"]
     for log in logs:
         bench, corner = log.stem.split("-", 1)
         if not log.exists():
-            lines.append(f"| {bench} | {corner} | | not run | not run |")
+            lines.append(f"| {bench} | {corner} | | not run | | not run |")
             continue
         rows, figures, failed = rows_of(log, bench, corner)
         if failed or not figures:
             reason = failed[0] if failed else "no figure line in the log"
-            lines.append(f"| {bench} | {corner} | | {reason} | failed |")
+            lines.append(f"| {bench} | {corner} | | {reason} | | failed |")
         elif not rows:
-            lines.append(f"| {bench} | {corner} | (no row) | {figures[0]} | printed |")
-        for name, verdict, figure in rows:
-            lines.append(f"| {bench} | {corner} | {name} | {figure} | {verdict} |")
+            lines.append(f"| {bench} | {corner} | (no row) | {figures[0]} | | printed |")
+        for name, verdict, figure, source in rows:
+            lines.append(f"| {bench} | {corner} | {name} | {figure} | {source} | {verdict} |")
     out.write_text("\n".join(lines) + "\n")
     print(f"crossings_report: {len(logs)} runs written to {out}")
 
