@@ -9,11 +9,21 @@ ROW = re.compile(r"^row (\S+), (met|missed) on the (schematic|extraction): (.+?)
 UNMEASURED = re.compile(r"^row (\S+), not measured: (.*)$")
 
 
+def source_of(log):
+    """Cells that the run simulated from an extraction, read from its netlists folder."""
+    netlists = log.with_suffix("") / "netlists"
+    if not netlists.is_dir():
+        return "unknown"
+    extracted = sorted(path.name.split(".")[0] for path in netlists.glob("*.spice") if ".schematic." not in path.name)
+    return f"extraction of {', '.join(extracted)}" if extracted else "schematic"
+
+
 def rows_of(log, bench, corner):
     """Row lines, the bench's figure line and any failure line of one run's log."""
     lines = log.read_text(errors="replace").splitlines()
-    rows = [(m[1], m[2], m[4] + m[6], m[3]) for m in (ROW.match(line) for line in lines) if m]
-    rows += [(m[1], "not measured", m[2], "") for m in (UNMEASURED.match(line) for line in lines) if m]
+    source = source_of(log)
+    rows = [(m[1], m[2], m[4] + m[6], source) for m in (ROW.match(line) for line in lines) if m]
+    rows += [(m[1], "not measured", m[2], source) for m in (UNMEASURED.match(line) for line in lines) if m]
     figures = [line.split(": ", 1)[1] for line in lines
                if line.startswith(f"{bench} {corner}:") or line.startswith(f"{bench} {corner} ") and ": " in line]
     failed = [line for line in lines if line.startswith("crossing run failed")]
@@ -30,7 +40,7 @@ def main():
              "Written by `tools/crossings_report.py` from the logs of `make crossings` "
              "(`benches/crossings.toml`); edit that script or rerun, not this file.", "",
              f"Runs: {run}. Benches that hold the stage-1 core simulate its extraction, and every other cell "
-             "its schematic on transistors. The source column says which a row was judged on.", "",
+             "its schematic on transistors. The source column names the extracted cells of each run.", "",
              "| Bench | Crossing | Row | Figure | Source | Verdict |", "|---|---|---|---|---|---|"]
     for log in logs:
         bench, corner = log.stem.split("-", 1)

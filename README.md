@@ -110,7 +110,9 @@ B = 8 k2 + f - 7.5 is the back-end code from the stage-2 count k2 (ones less 8) 
 
 All 47 comparators are one cell, `ip/comparator.sp`. A 150 fF capacitor a side tracks the comparator's input through a
 transmission gate while its top plate is held at vcmi. The early phase opens the top plates at the instant when the
-MDAC that the comparators feed samples, the bottom plates then move to the cell's two ladder taps, and a PMOS-input
+MDAC that the comparators feed samples, through a switch of the same device and length as the MDAC's own top-plate
+switch, scaled to the capacitance, so that the two sampling instants follow each other over the corners
+(`doc/notes/sampling-skew.md`). The bottom plates then move to the cell's two ladder taps, and a PMOS-input
 StrongARM compares the two top plates once the taps have settled. The node that drives a comparator therefore sees only
 a fixed capacitor, and the latch always works at the same common mode. An SR latch holds each decision until the next
 strobe.
@@ -125,8 +127,10 @@ corners. The ladder (`ip/ladder.sp`) has 32 rsil segments of 50 ohm and 2 pF of 
 that the arriving and leaving bottom plates leave on a tap is small by the strobe, and 150 pF of cap_cmim from each
 reference to vss at its ends, which keeps the strobes' and the DAC's current steps off the references
 (`doc/notes/comparator-array-taps.md`, `doc/notes/reference-decoupling.md`). The ladder draws 312 uA from the
-references. The DAC switches of a stage connect at the start of its amplify phase and follow the new decision about 20 ns
-later, which leaves more than 200 ns of amplification.
+references. The unit plates of a stage's DAC float from the start of its amplify phase until a delayed copy of the
+stage's strobe, so that they never take the previous conversion's code, and then connect once to the references as the
+comparators decided, 15 to 30 ns into the phase. That leaves more than 200 ns of amplification
+(`doc/notes/dac-switch-timing.md`).
 
 ## Calibration logic
 
@@ -161,8 +165,9 @@ CMFB, the replica, the bias and the first-stage CMFB do not run beside each othe
 
 `signoff/mdac1_core.toml` runs DRC, LVS against the core's schematic without its estimated wire loads, a
 capacitance-only extraction, the settling row on the extraction at the four corners, and a planted layout fault. The
-other cells of the settling bench are its load and are simulated from their schematics. `signoff/adc.toml` still
-simulates the core's schematic, because the converter benches have not yet been run through on the extraction.
+other cells of the settling bench are its load and are simulated from their schematics. `signoff/adc.toml` gives
+`mdac1_core` the same layout, so every bench that holds the stage-1 core, `adc_ramp` included, simulates its
+extraction, and the other cells their schematics.
 
 ## Planted faults
 

@@ -34,3 +34,18 @@ A short copy with one deck of four conversions at typical and reltol 1e-4 took 1
 In the CI run of 2026-12-21 on commit 60e59e8, where the supply ramp has a corner every nanosecond, a corner of `adc_ramp` took 101 CPU-minutes at typical and 99 at slow_hot by the processes' own accounting (`cpu_s`: 1335 s for the gain deck and about 2380 s for each converter deck at typical). At slow_cold and fast_cold the gain deck stopped after about 1250 s and took the converter decks down with it. The budget of 30 minutes is missed by more than three times. ngspice's analysis time over all benches was 50,104 s on 8 shared cores, and the `spec` check took 89 minutes.
 
 In the CI run of 2026-12-21 on commit d2b69dc, with the strobe-window breakpoints (reference-decoupling.md), every corner ran through and `adc_ramp` took 73 CPU-minutes at typical (`cpu_s` 4364 s: 972 s for the gain deck, about 1700 s for each converter deck), 70 at slow_hot, 76 at slow_cold and 74 at fast_cold. The breakpoints cut the typical gain deck from 1335 s to 972 s. Why they save time was not examined. The budget of 30 minutes is still missed by about 2.5 times.
+
+## Ramp of 0.5 us and a gain deck of ten conversions
+
+Short copies of a converter deck at typical (one deck, stage-1 core from its extraction, hand runs of `ngspice -b` on 2026-12-21) put 9,289 time points and 300 s into the 2 us supply ramp alone, and about 2,480 time points and 93 s into each clock cycle after it. The ramp therefore took about a third of a deck, because its corner every nanosecond holds the step near 0.2 ns. Copies at slow_cold and fast_cold with a ramp of 0.5 us (3,032 and 2,783 time points in the ramp) and of 1 us (5,201 and 4,929) ran through the ramp and the first cycle, where the earlier netlist had stopped with a 0.5 us ramp (adc-ramp-supply-ramp.md). The decks now ramp in 0.5 us. vcmi is then within 6 mV of its settled value at the first clock edge at slow_cold, and the warm-up conversion follows.
+
+The gain deck holds ten conversions at one input, eight of them counted (dither-step.md), in place of ten at two inputs. The units' and the DAC's gains now come from a fit to the residues of the twelve converter conversions, which the converter decks read as p2e falls (`gain_input`, `gain_dac`, `gain_dither_converter`, `residue_fit_rms_mv`). Those residues fit a model with one gain for input and DAC only to 5 mV rms, because the DAC path is about 0.2% weaker than the input path, so the two are fitted apart (0.6 to 0.8 mV rms left).
+
+| Run | Corner | Gain deck (s) | Converter decks (s) | `cpu_s` |
+|---|---|---|---|---|
+| stage-1 core extracted, bias in fingers, earlier DAC and comparator, no gain deck | typical | | 1,016 and 1,024 | 2,040 |
+| the same with the gain deck | slow_cold | 574 | 1,027 and 1,069 | 2,670 |
+| with the DAC that waits for the decision and the comparator of the MDAC's kind | typical | not split | not split | 2,468 |
+| the same | slow_cold | not split | not split | 2,648 |
+
+These are `signoff sim signoff/adc.toml adc_ramp` runs on 2026-12-21 in copies of the project, two corners at a time beside other runs. A corner took 4,364 s at typical in the CI run of commit d2b69dc. The CI figures are in the README.
