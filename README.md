@@ -17,56 +17,61 @@ in the background. Stage 2 repeats the stage without dither, and a 4-bit flash e
 
 ## Results
 
-The figures come from the CI run of 2026-12-21 on commit d2b69dc (`.ci/run` on a clean clone, which runs
-`signoff run` on `signoff/adc.toml` and `signoff/mdac1_core.toml`), unless a row names another run. "Schematic" means
-the hand-written netlists on transistors (sg13_lv devices, the kit's capacitors and resistors, junction areas and
-estimated wire loads); "extraction" means the drawn stage-1 core from its capacitance-only extraction, with the other
-cells from their schematics. A figure is the worst over the four corners unless a corner is named. Noise is an estimate
-from `.noise`, because ngspice has no periodic noise analysis. The model and the calibration logic are not built yet, so
-no figure comes from them.
+The figures come from `signoff run` on `signoff/adc.toml` and `signoff/mdac1_core.toml` of 2026-12-22 in a copy of
+commit 45fc0bb, whose circuits, benches and configurations are those of the present tree (the commits after it change
+the pending list, documents and the crossings report script only), unless a row names another run. Every bench that holds the stage-1 core
+(`mdac1_core`: the OTA with its CMFB, both `cdac1` arrays and the reset switches) simulates its capacitance-only
+extraction, and the other cells their hand-written netlists on transistors (sg13_lv devices, the kit's capacitors and
+resistors, junction areas and estimated wire loads). The source column says which of the two a row rests on. A figure is
+the worst over the four corners unless a corner is named. Noise is an estimate from `.noise`, because ngspice has no
+periodic noise analysis. The model and the calibration logic are not built yet, so no figure comes from them.
 
 | Row | Limit | Figure | Margin | Source | Status |
 |---|---|---|---|---|---|
-| Whole converter at typical, 12 conversions, corrected (`convert_typical`) | at most 1.5 LSB | 0.53 LSB (uncorrected 0.55) | 0.97 LSB | schematic | met |
-| Power at typical, 2 MS/s (`power`) | at most 3.0 mW | 0.79 mW | 2.21 mW | schematic | met |
-| Whole converter at every corner (`linearity`) | at most 1.5 LSB | 0.79 LSB (slow_cold); 0.53 typical, 0.58 slow_hot, 0.54 fast_cold | 0.71 LSB | schematic | met |
-| Stage-1 settling error, input-referred (`settling_error`) | at most 0.24 mV | 0.0089 mV (slow_cold) | 0.23 mV | schematic | met |
-| The same row on the drawn core | at most 0.24 mV | 0.0129 mV (slow_cold) | 0.23 mV | extraction (`signoff/mdac1_core.toml`) | met |
-| Comparator offset sigma, 30 samples, outer taps (`comparator_offset`) | at most 4.0 mV | 3.73 mV (fast_cold) | 0.27 mV | schematic | met |
-| Comparator offset sigma, 30 samples, inner taps (project row) | at most 4.0 mV | 2.70 mV (fast_cold) | 1.30 mV | schematic | met |
-| Comparator decision for 1 mV, outer and inner taps (project rows) | at most 3.0 ns | 2.74 and 2.75 ns (slow_hot) | 0.25 ns | schematic | met |
-| Comparator array, threshold error of the outer and an inner stage-1 comparator (project row) | at most 3.0 mV | 3.06 mV (slow_cold, inner); 1.81 mV at slow_hot | -0.06 mV | schematic | open, met at three corners |
-| Comparator array, ladder tap error at the stage-1 strobe (project row) | at most 1.0 mV | 0.56 mV (fast_cold) | 0.44 mV | schematic | met |
-| Comparator array in hold, threshold error of two stage-2 comparators (project row) | at most 3.0 mV | 3.43 mV (slow_cold, comparator 13); 2.08 mV at slow_hot | -0.43 mV | schematic | open, met at three corners |
-| Comparator array in hold, ladder tap error at the stage-2 strobe (project row) | at most 1.0 mV | 2.62 mV (slow_cold); 0.70 mV at fast_cold | -1.62 mV | schematic | open, met at three corners |
-| Sampling instant of the stage-1 comparators against the MDAC's (project row) | at most 0.5 ns | 2.64 ns (slow_hot); 0.59 ns at fast_cold | -2.14 ns | schematic | open, missed at every corner |
+| Whole converter at typical, 12 conversions, corrected (`convert_typical`) | at most 1.5 LSB | 0.45 LSB (uncorrected 0.84) | 1.05 LSB | extracted core | met |
+| Power at typical, 2 MS/s (`power`) | at most 3.0 mW | 0.91 mW | 2.09 mW | extracted core | met |
+| Whole converter at every corner (`linearity`) | at most 1.5 LSB | 0.56 LSB (slow_cold); 0.45 typical, 0.45 slow_hot, 0.53 fast_cold | 0.94 LSB | extracted core | met |
+| Stage-1 settling error, input-referred, DAC driven as in the converter (`settling_error`) | at most 0.24 mV | 0.117 mV (slow_cold); at most 0.006 mV at the other corners | 0.12 mV | extracted core, both configurations | met |
+| Comparator offset sigma, 30 samples, outer taps (`comparator_offset`) | at most 4.0 mV | 3.77 mV (fast_cold) | 0.23 mV | schematic | met |
+| Comparator offset sigma, 30 samples, inner taps (project row) | at most 4.0 mV | 2.69 mV (fast_cold) | 1.31 mV | schematic | met |
+| Comparator decision for 1 mV, outer and inner taps (project rows) | at most 3.0 ns | 2.74 and 2.76 ns (slow_hot) | 0.24 ns | schematic | met |
+| Comparator array, threshold error of the outer and an inner stage-1 comparator (project row) | at most 3.0 mV | 3.25 mV (slow_cold, inner); 1.75 mV at slow_hot | -0.25 mV | schematic | open, met at three corners |
+| Comparator array, ladder tap error at the stage-1 strobe (project row) | at most 1.0 mV | 0.87 mV (fast_cold) | 0.13 mV | schematic | met |
+| Comparator array in hold, threshold error of two stage-2 comparators (project row) | at most 3.0 mV | 2.81 mV (slow_cold, comparator 8) | 0.19 mV | extracted core | met |
+| Comparator array in hold, ladder tap error at the stage-2 strobe (project row) | at most 1.0 mV | 0.78 mV (fast_cold) | 0.22 mV | extracted core | met |
+| Sampling instant of the stage-1 comparators against the MDAC's (project row) | at most 0.5 ns | 0.40 ns (slow_cold); 0.13 to 0.15 ns at the other corners | 0.10 ns | extracted core | met |
 | Strobe delay after its phase (project rows) | 10 to 25 ns | 10.9 ns (fast_cold) to 23.0 ns (slow_hot) | 0.9 and 2.0 ns | schematic | met |
-| Dither step, r toggling against r held (project row) | at most 0.05% | 0.069% (slow_cold); 0.018% typical, 0.019% slow_hot, 0.023% fast_cold | -0.019% | schematic | open, met at three corners |
-| Phase margin, stage 1, differential and common mode | at least 60 and 45 deg | 67.1 deg (slow_cold) and 98.3 deg (slow_hot) | 7.1 and 53.3 deg | schematic | met |
-| Phase margin, stage 2, differential and common mode | at least 60 and 45 deg | 76.9 deg (slow_cold) and 97.8 deg (typical) | 16.9 and 52.8 deg | schematic | met |
+| Dither step, r toggling against r held, four conversions of each (project row) | at most 0.05% | 0.0034% (slow_cold) | 0.047% | extracted core | met |
+| Phase margin, stage 1, differential and common mode | at least 60 and 45 deg | 60.3 deg (slow_cold) and 96.0 deg (slow_hot) | 0.3 and 51.0 deg | extracted core | met |
+| Phase margin, stage 2, differential and common mode | at least 60 and 45 deg | 74.2 deg (slow_cold) and 97.4 deg (slow_hot) | 14.2 and 52.4 deg | schematic, loaded by the extracted core | met |
 | Bias start-up after supply ramps of 1 us and 1 ms | at most 10 us | 0 us (in band before the ramp ends) | 10 us | schematic | met |
-| Input-referred noise, stretch (`input_noise`), estimate | at most 150 uVrms | 99.3 uVrms (slow_hot) | 50.7 uVrms | schematic | printed |
+| Input-referred noise, stretch (`input_noise`), estimate | at most 150 uVrms | 99.2 uVrms (slow_hot) | 50.8 uVrms | extracted core | printed |
 | SNDR, SFDR, gain estimate, model gain | see `signoff/adc.limits.toml` | not measured | | | model not built |
 | Calibration logic bench and flow | see `signoff/adc.limits.toml` | not measured | | | logic not built |
 
-The whole converter converts at every corner with the PRBS from co-simulation. The decks carry a source on a node of
-their own whose PWL corners put a time-step breakpoint every nanosecond from 8 to 30 ns after each clock edge, where the
-strobes fall. Without it the step grew to about 1 ns over the quiet part of a phase, and the first step into a strobe
-failed with a too small time step at the cold corners (`doc/notes/reference-decoupling.md`).
+`signoff/mdac1_core.toml` passed whole in the same run: DRC clean, LVS of 115 devices and 47 ports, 2,462 fF of
+extracted wiring, `settling_error` 0.117 mV at slow_cold on the extraction, and the open-plate fault caught by LVS. The
+whole converter converts at every corner with the PRBS from co-simulation. Its stage-1 gain comes from a gain deck of
+ten conversions at +10 mV, whose eight counted conversions take each triple of previous, own and next r once, so that
+the dither step compares four conversions of each kind (`doc/notes/dither-step.md`). The converter decks also read
+their own residues as p2e falls and fit the input, DAC and dither gains to them (`gain_input`, `gain_dac`,
+`gain_dither_converter`, printed, gating nothing): at typical 0.9908, 0.9886 and 0.9933, with 0.64 mV rms left.
 
-Four rows are open. The dither step rests on one held conversion a side and scatters between runs
-(`doc/notes/dither-step.md`). The stage-1 comparator array misses by 0.06 mV at slow_cold, where the cell alone is
-3.5 mV off at the inner taps because its settle switches barely conduct near 0.6 V; three further attempts on the cell
-moved the outer comparator instead (`doc/notes/comparator-offset.md`). In hold at slow_cold the ladder taps stand 2.6 mV
-off at the stage-2 strobe, against 0.7 mV at the other corners, for a cause not yet found
-(`doc/notes/comparator-array-taps.md`). The comparators sample 0.6 to 2.6 ns before the MDAC, because the MDAC's top
-plates track faster than the 1.4 ns that the comparator's top-plate switch was matched to
-(`doc/notes/sampling-skew.md`).
+One row is open. The inner stage-1 comparator misses by 0.25 mV at slow_cold, where the cell alone is about 3 mV off at
+the inner taps because its settle switches barely conduct near 0.6 V. Three further attempts on the cell moved the outer
+comparator instead (`doc/notes/comparator-offset.md`). The stage-1 phase margin has 0.3 deg left at slow_cold on the
+extraction with the present comparator load, and the crossing runs (`doc/crossings.md`, make crossings of 2026-12-22
+on commit 45fc0bb) meet every row except `settling_error` at ff_hot_low (0.253 mV), which is listed in
+`signoff/pending`.
 
-`.ci/run` prints each bench's ngspice analysis time and the total: 50,332 s in this run, on 8 cores shared by all the
-runs, and the whole of `.ci/run` took 73 minutes. `adc_ramp` took 73 CPU-minutes at typical (4,364 s) by its own
-accounting (`cpu_s`), against a budget of 30 (`doc/notes/adc-ramp-cpu.md`). The drawn core is 277.4 um by 190.1 um
-(52,720 um2) with 2,462 fF of extracted wiring capacitance.
+In that run the ngspice analysis time summed over all benches was 42,817 s on 8 cores (75,000 s in the run of commit
+d2b69dc). `adc_ramp` took 2,755 to 3,059 s of CPU a corner by its own accounting (`cpu_s`: about 600 s for the gain deck
+and 1,100 to 1,230 s for each converter deck), against a budget of 4,000 s. The array benches read 390 to 440 s
+(`comparator_array`) and 770 to 910 s (`comparator_array_hold`) of analysis time a run. That time counts elapsed
+seconds on shared cores and misses the budget of 300 s, while a run alone on an idle core takes 115 to 140 s and 360 to
+430 s (`doc/notes/comparator-array-cpu.md`). `signoff/adc.toml` took 60.5 minutes of wall time beside
+`signoff/mdac1_core.toml` (17 minutes) and the crossing runs, so the 60 minutes that `.ci/run` aims at are not yet
+shown. The drawn core is 277.4 um by 190.1 um (52,720 um2) with 2,462 fF of extracted wiring capacitance.
 
 ## Getting started
 
@@ -174,11 +179,14 @@ extraction, and the other cells their schematics.
 Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and the check or row it names
 must then fail, at one corner at least. Their first lines say that they are deliberate test bugs.
 
-| Fault | Patch | Must fail | Seen when planted (2026-12-21) |
+| Fault | Patch | Must fail | Seen when planted (signoff run of 2026-12-22, copy of commit 45fc0bb) |
 |---|---|---|---|
-| Miller capacitors returned to the first-stage outputs, so the nulling resistors are bypassed | `ota_nulling_bypassed.patch` | `stability_stage1` | 58.4 deg at slow_cold against 60 (schematic, `signoff run signoff/adc.toml --only faults`) |
-| Drain of the bias start-up device left unconnected | `bias_startup_open.patch` | `bias_startup` | the bias current stays out of its band (30 us printed) at typical, slow_cold and fast_cold; at slow_hot the core starts from leakage alone (schematic, same run) |
-| TopVia2 of one base cell (unit bp0) left out, so its top plate floats off topp | `mdac1_core_open_plate.patch` | `lvs` in `signoff/mdac1_core.toml` | 43 capacitors in the layout against 42 in the schematic, and an unmatched net (`signoff run signoff/mdac1_core.toml`) |
+| Miller capacitors returned to the first-stage outputs, in the schematic and in the drawing alike, so the nulling resistors are bypassed | `ota_nulling_bypassed.patch` (rebuilds the layout) | `stability_stage1` | 53.0 deg at slow_cold against 60, missed at three corners (extracted core) |
+| Drain of the bias start-up device left unconnected | `bias_startup_open.patch` | `bias_startup` | the bias current stays out of its band (30 us printed) at typical, slow_cold and fast_cold; at slow_hot the core starts from leakage alone (schematic) |
+| TopVia2 of one base cell (unit bp0) left out, so its top plate floats off topp | `mdac1_core_open_plate.patch` | `lvs` in `signoff/mdac1_core.toml` | 43 capacitors in the layout against 42 in the schematic, and an unmatched net |
+
+The Miller fault is planted in the drawing too, because `signoff/adc.toml` simulates the stage-1 OTA from the
+extraction, which a change to `ip/ota.sp` alone does not reach.
 
 ## Repository
 

@@ -38,3 +38,5 @@ xcore2 is eight 4 um fingers (K = 8), rdeg is 12.4 kohm (l = 24 um), the start-u
 | fast_cold | 8.75 | 10.15 | 0.328 | 0.322 | 0 |
 
 Schematic, `signoff sim signoff/adc.toml bias_startup --corner typical,slow_hot,slow_cold,fast_cold` on 2026-12-21 (both ramps settle in 0 us at every corner); the figures before come from hand runs of the same deck with the earlier cell. The OTAs now get 16% to 26% more current except at slow_cold. `ota_loop` on the schematic read 66.4 deg for stage 1 at slow_cold (67.1 before) and at least 72.8 deg at the other corners, with the stage-2 and common-mode loops at least 76.4 and 97.0 deg. The planted start-up fault (`bias_startup_open.patch`, its context renewed for the new cell) still leaves the current out of its band at typical, slow_cold and fast_cold.
+
+The benches that read vcmi and the OTA currents at slow_cold moved as follows between the CI run of commit d2b69dc (earlier cell, stage-1 core from its schematic) and the signoff run of 2026-12-22 on commit 45fc0bb (this cell, stage-1 core from its extraction, and the DAC and comparator changes of that day, so the bias cell is not their only cause): stage-1 phase margin 67.1 to 60.3 deg, `mdac1_settling` 0.0089 to 0.117 mV, noise 77.0 to 77.3 uVrms. A run that changes the bias cell alone against these was not made.
