@@ -17,9 +17,8 @@ in the background. Stage 2 repeats the stage without dither, and a 4-bit flash e
 
 ## Results
 
-The figures come from `signoff run` on `signoff/adc.toml` and `signoff/mdac1_core.toml` of 2026-12-22 in a copy of
-commit 45fc0bb, whose circuits, benches and configurations are those of the present tree (the commits after it change
-the pending list, documents and the crossings report script only), unless a row names another run. Every bench that holds the stage-1 core
+The figures come from the CI run of 2026-12-22 on commit 64ab11d (`.ci/run` on a clean clone, which runs `signoff run`
+on `signoff/adc.toml` and `signoff/mdac1_core.toml`; the commits after it change documents only), unless a row names another run. Every bench that holds the stage-1 core
 (`mdac1_core`: the OTA with its CMFB, both `cdac1` arrays and the reset switches) simulates its capacitance-only
 extraction, and the other cells their hand-written netlists on transistors (sg13_lv devices, the kit's capacitors and
 resistors, junction areas and estimated wire loads). The source column says which of the two a row rests on. A figure is
@@ -64,14 +63,12 @@ extraction with the present comparator load, and the crossing runs (`doc/crossin
 on commit 45fc0bb) meet every row except `settling_error` at ff_hot_low (0.253 mV), which is listed in
 `signoff/pending`.
 
-In that run the ngspice analysis time summed over all benches was 42,817 s on 8 cores (75,000 s in the run of commit
-d2b69dc). `adc_ramp` took 2,755 to 3,059 s of CPU a corner by its own accounting (`cpu_s`: about 600 s for the gain deck
-and 1,100 to 1,230 s for each converter deck), against a budget of 4,000 s. The array benches read 390 to 440 s
-(`comparator_array`) and 770 to 910 s (`comparator_array_hold`) of analysis time a run. That time counts elapsed
-seconds on shared cores and misses the budget of 300 s, while a run alone on an idle core takes 115 to 140 s and 360 to
-430 s (`doc/notes/comparator-array-cpu.md`). `signoff/adc.toml` took 60.5 minutes of wall time beside
-`signoff/mdac1_core.toml` (17 minutes) and the crossing runs, so the 60 minutes that `.ci/run` aims at are not yet
-shown. The drawn core is 277.4 um by 190.1 um (52,720 um2) with 2,462 fF of extracted wiring capacitance.
+The whole of `.ci/run` took 50 minutes on 8 cores (73 minutes for commit d2b69dc), and it prints each bench's ngspice
+analysis time: 31,358 s in all (75,000 s before). `adc_ramp` took 2,658 to 2,956 s of CPU a corner by its own accounting
+(`cpu_s`: about 590 s for the gain deck and 1,040 to 1,200 s for each converter deck), against a budget of 4,000 s. The
+array benches read 308 to 345 s (`comparator_array`) and 542 to 736 s (`comparator_array_hold`) of analysis time a run,
+over the budget of 300 s. That time counts elapsed seconds on shared cores, and a run alone on an idle core takes 115 to
+140 s and 360 to 430 s (`doc/notes/comparator-array-cpu.md`). The drawn core is 277.4 um by 190.1 um (52,720 um2) with 2,462 fF of extracted wiring capacitance.
 
 ## Getting started
 
@@ -179,7 +176,7 @@ extraction, and the other cells their schematics.
 Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and the check or row it names
 must then fail, at one corner at least. Their first lines say that they are deliberate test bugs.
 
-| Fault | Patch | Must fail | Seen when planted (signoff run of 2026-12-22, copy of commit 45fc0bb) |
+| Fault | Patch | Must fail | Seen when planted (CI run of 2026-12-22 on commit 64ab11d) |
 |---|---|---|---|
 | Miller capacitors returned to the first-stage outputs, in the schematic and in the drawing alike, so the nulling resistors are bypassed | `ota_nulling_bypassed.patch` (rebuilds the layout) | `stability_stage1` | 53.0 deg at slow_cold against 60, missed at three corners (extracted core) |
 | Drain of the bias start-up device left unconnected | `bias_startup_open.patch` | `bias_startup` | the bias current stays out of its band (30 us printed) at typical, slow_cold and fast_cold; at slow_hot the core starts from leakage alone (schematic) |
