@@ -24,4 +24,4 @@ The decks read the residue where p2 falls, but stage 2 samples when p2e falls, a
 
 ### Fix
 
-Both decks read the residue as p2e falls. The CI run of commit 64ab11d read gains of 0.988 to 0.994 and met `linearity` at every corner (0.56 LSB worst).
+Both decks read the residue as p2e falls. The CI run of commit 64ab11d read dither-path gains of 0.989 to 0.994 and met `linearity` at every corner (0.56 LSB worst).
