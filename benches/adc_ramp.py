@@ -11,6 +11,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from measure import gain, rampfit  # noqa: E402
+from model import calibration  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD = 500e-9
@@ -163,15 +164,18 @@ vguide guide 0 {strobe_guide()}
 """
 
 
-def gain_deck(env):
-    cycles = len(GAIN_BITS) - 1
-    levels = [GAIN_INPUT_MV / 1000] * len(GAIN_BITS)
+def gain_deck(env, bits=GAIN_BITS, probes=()):
+    """Stage 1 at one input with r set per conversion; probes are (name, expression) pairs also read as p2e falls."""
+    cycles = len(bits) - 1
+    levels = [GAIN_INPUT_MV / 1000] * len(bits)
     stop = clock_edge(cycles) + 20e-9
-    measures = ["let res = v(res1p) - v(res1n)"]
+    measures = ["let res = v(res1p) - v(res1n)"] + [f"let {name} = {expression}" for name, expression in probes]
     for cycle in range(cycles):
         start = clock_edge(cycle) + PERIOD / 2
         measures.append(f"meas tran tp2_{cycle} when v(p2e)={env['vdd'] / 2} fall=1 from={start:.4e}")
         measures.append(f"meas tran res_{cycle} find res at=$&tp2_{cycle}")
+        measures += [f"meas tran {name}_{cycle} find {name} at=$&tp2_{cycle}" for name, _ in probes]
+    saves = " ".join(["v(res1p) v(res1n) v(p2e)"] + sorted(set(re.findall(r"v\([\w.]+\)", " ".join(e for _, e in probes)))))
     return f"""stage-1 gain with its real loads
 {common(env)}
 * differential input through 50 ohm a side
@@ -181,7 +185,7 @@ rinp inp_src vinp 50
 rinn inn_src vinn 50
 
 * dither bit from a logic output, 1 ns edges
-vr r_src 0 pwl({bits_pwl(GAIN_BITS, env['vdd'])})
+vr r_src 0 pwl({bits_pwl(bits, env['vdd'])})
 rr r_src dither 200
 
 * stage 1 loaded by stage 2
@@ -189,7 +193,7 @@ rr r_src dither 200
 vss vss 0 0
 
 .control
-save v(res1p) v(res1n) v(p2e)
+save {saves}
 tran 1n {stop:.4e} 0 5n
 {chr(10).join(measures)}
 rusage time
@@ -459,7 +463,14 @@ def main():
     for x, (k1, b, r, _), residue, code, error in zip(inputs, rows, residues, codes, errors):
         print(f"adc_ramp: {x:9.2f} {k1:3d} {b:6.1f} {r:+d} {residue * 1e3:9.3f} {code:9.2f} {error:+6.2f}")
     print(f"uncorrected_error_lsb = {rampfit.max_line_error(inputs, raw):.4f}")
-    print(f"max_error_lsb = {rampfit.max_line_error(inputs, codes):.4f}")
+    print(f"max_error_lsb = {rampfit.max_line_error(inputs, codes):.4f}", flush=True)
+
+    # replay the recorded codes through the correction RTL with the measured gain
+    try:
+        mismatches = calibration.replay(folder / "conversions.csv", folder / "replay")
+    except (ValueError, RuntimeError) as error:
+        sys.exit(f"adc_ramp: {error}")
+    print(f"replay_mismatches = {mismatches}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,104 @@
+// Dither correlator and busy test
+
+`timescale 1ns / 1ps
+
+module correlator #(
+    parameter int WINDOW_BITS = 22
+) (
+    input  logic              clk,
+    input  logic              rst_n,
+    input  logic              counted,
+    input  logic              sign,
+    input  logic signed [8:0] twice_b,
+    output logic              accept,
+    output logic [15:0]       estimate
+);
+
+  // The busy test sees the dither-free code clamped to +-48.5 LSB, which covers the
+  // back end's reach with the full comparator redundancy. Each value's count only has
+  // to show when it passes 1/8 of the 2^(WINDOW_BITS-1) conversions expected for its
+  // sign, so a counter is WINDOW_BITS-3 bits wide. A sine of -30 to -0.5 dBFS puts at
+  // most about 8.5% of one sign's conversions on one value, and 1/32 rejected them.
+  localparam int BINS = 98;
+  localparam int COUNT_BITS = WINDOW_BITS - 3;
+  localparam int SUM_BITS = WINDOW_BITS + 9;
+  localparam int SHIFT = WINDOW_BITS - 9;
+  localparam logic [COUNT_BITS-1:0] SHARE = COUNT_BITS'(1) << (WINDOW_BITS - 4);
+  localparam logic [4:0] DISTINCT = 5'd16;
+
+  if (WINDOW_BITS < 10 || WINDOW_BITS > 22) begin : window_check
+    $error("WINDOW_BITS must lie in 10 to 22");
+  end
+
+  logic [WINDOW_BITS-1:0]     total;
+  logic signed [SUM_BITS-1:0] sum;
+  logic [COUNT_BITS-1:0]      counts[2*BINS];
+  logic [4:0]                 distinct_low, distinct_high;
+  logic [1:0]                 crowded;
+
+  logic                       last;
+  logic signed [SUM_BITS-1:0] sum_next;
+  logic signed [9:0]          free;
+  logic [6:0]                 bin;
+  logic [7:0]                 address;
+  logic [COUNT_BITS-1:0]      held;
+  logic                       fresh;
+  logic [4:0]                 distinct_low_next, distinct_high_next;
+  logic [1:0]                 crowded_next;
+  logic signed [SUM_BITS:0]   rounded;
+
+  always_comb begin
+    // count the window and sum 2B r
+    last     = counted && total == {WINDOW_BITS{1'b1}};
+    sum_next = sign ? sum + SUM_BITS'(twice_b) : sum - SUM_BITS'(twice_b);
+
+    // bin the dither-free code 2B + 32 r, low bins for r = -1
+    free    = sign ? 10'(twice_b) + 10'sd32 : 10'(twice_b) - 10'sd32;
+    bin     = free < -10'sd97 ? 7'd0 : free > 10'sd97 ? 7'd97 : 7'((free + 10'sd97) >>> 1);
+    address = sign ? 8'(bin) + 8'(BINS) : 8'(bin);
+    held    = counts[address];
+    fresh   = held == '0;
+
+    // A counter can wrap only after it has passed SHARE, which has already failed the window.
+    distinct_low_next  = distinct_low;
+    distinct_high_next = distinct_high;
+    crowded_next       = crowded;
+    if (counted) begin
+      if (fresh && !sign && distinct_low != DISTINCT) distinct_low_next = distinct_low + 1'b1;
+      if (fresh && sign && distinct_high != DISTINCT) distinct_high_next = distinct_high + 1'b1;
+      if (held == SHARE) crowded_next[sign] = 1'b1;
+    end
+
+    // judge the window, and round -sum / 2^SHIFT half up, held to 0.5 to 4
+    accept   = last && distinct_low_next == DISTINCT && distinct_high_next == DISTINCT && crowded_next == 2'b00;
+    rounded  = (-(SUM_BITS + 1)'(sum_next) + ((SUM_BITS + 1)'(1) << (SHIFT - 1))) >>> SHIFT;
+  end
+
+  assign estimate = rounded < 8192 ? 16'd8192 : rounded > 65535 ? 16'hffff : 16'(rounded);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      total         <= '0;
+      sum           <= '0;
+      distinct_low  <= '0;
+      distinct_high <= '0;
+      crowded       <= '0;
+      for (int i = 0; i < 2 * BINS; i++) counts[i] <= '0;
+    end else if (last) begin
+      total         <= '0;
+      sum           <= '0;
+      distinct_low  <= '0;
+      distinct_high <= '0;
+      crowded       <= '0;
+      for (int i = 0; i < 2 * BINS; i++) counts[i] <= '0;
+    end else if (counted) begin
+      total           <= total + 1'b1;
+      sum             <= sum_next;
+      distinct_low    <= distinct_low_next;
+      distinct_high   <= distinct_high_next;
+      crowded         <= crowded_next;
+      counts[address] <= held + 1'b1;
+    end
+  end
+
+endmodule
