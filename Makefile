@@ -3,7 +3,8 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all install rtl levels gmid test check convert signoff crossings crossings-report clean layout layout-png
+.PHONY: all install rtl levels gmid test check convert signoff crossings crossings-report clean layout layout-png \
+	flow plots model-seeds
 
 all: rtl
 
@@ -30,6 +31,23 @@ layout:
 # picture of the drawn core for the docs
 layout-png:
 	MDAC1_CORE_PNG=doc/mdac1_core.png $(KLAYOUT_RUN)
+
+# calibration logic through the kit's stock OpenROAD flow, with its routed timing, in build/flow
+flow:
+	$(PYTHON) benches/flow.py
+
+# datasheet curves and tables from a signoff run of signoff/adc.toml, for example
+# make plots RUN=build/signoff/adc LABEL="CI run of 2026-12-22 on commit abc1234"
+RUN ?= $(BUILD)/signoff/adc
+LABEL ?= signoff run in $(RUN)
+plots:
+	$(PYTHON) doc/plots.py $(RUN) "$(LABEL)"
+
+# gain-estimate error over 100 capacitor mismatch seeds at each corner of a signoff run, outside CI
+model-seeds:
+	for corner in typical slow_hot slow_cold fast_cold; do \
+	  $(PYTHON) tools/model_seeds.py $(RUN)/spec/model/$$corner --seeds 100 --jobs 4 || exit 1; \
+	done
 
 levels:
 	$(PYTHON) tools/levels.py

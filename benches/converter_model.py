@@ -212,6 +212,7 @@ def main():
     figures = spectra(stages, register, skew, NOISE_SEED + 1, folder)
 
     # worst threshold error of each stage against its redundancy
+    amplitude = converter.VREF * 10 ** (SINE_LEVEL_DBFS / 20)
     slope = 2 * math.pi * SINE_FRACTIONS["045fs"] * converter.SAMPLE_RATE * amplitude
     worst = max(abs(outer), abs(inner)) + 3 * sigma
     stage1_worst = worst + abs(skew) * slope + abs(stages.offset1) / 8

@@ -1,17 +1,10 @@
 """Stage-1 parameters of the converter model: OTA transfer, capacitances, settling and gain."""
 
-import math
 import pathlib
 import re
 import sys
 
 import numpy as np
-
-BENCHES = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(BENCHES))
-
-import adc_ramp  # noqa: E402
-import ngspice_run  # noqa: E402
 
 BENCH = "model"
 UNITS = 16
@@ -22,7 +15,6 @@ DC_FEEDBACK = 0.1
 SWEEP_STEP = 0.0025
 SWEEP_SPAN = 0.05
 AC_FREQUENCY = 1e6
-BOLTZMANN = 1.380649e-23
 
 # gain deck: the first conversion after the supply ramp with r = -1, then one with r = +1. A third
 # conversion read 8 uV from the first at typical, so no warm-up conversion is spent.
@@ -83,7 +75,7 @@ def input_devices(lines, gate):
 def ladder_load():
     """Stage-1 load in hold: stage 2 tracking through its input switches and its sixteen comparators."""
     taps = " ".join(f"t{k}" for k in range(1, 32))
-    lines = [f"rladderp vrefp ladderp 50", f"rladdern vrefn laddern 50",
+    lines = ["rladderp vrefp ladderp 50", "rladdern vrefn laddern 50",
              f"xladder ladderp laddern {taps} 0 ladder",
              "xbiasload ibias2 ibspare vcmispare vdd 0 bias",
              "xspare ibspare ibspare vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u",

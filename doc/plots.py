@@ -8,6 +8,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import tomllib
 
 import matplotlib
 
@@ -42,6 +43,103 @@ def printed(run, bench, corner):
         sys.exit(f"plots: no {path}")
     return {name: float(number) for name, number in
             re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)$", path.read_text())}
+
+
+# where each bench's figures come from
+SOURCES = {
+    "adc_ramp": "transistors, extracted core", "mdac1_settling": "transistors, extracted core",
+    "ota_loop": "transistors, extracted core", "noise": "estimate, extracted core",
+    "comparator_array_hold": "transistors, extracted core", "sampling_skew": "transistors, extracted core",
+    "comparator_offset": "transistors, schematic", "comparator_array": "transistors, schematic",
+    "clockgen_phases": "transistors, schematic", "bias_startup": "transistors, schematic",
+    "model": "model, parameters simulated on the extracted core", "logic": "RTL against the bit-exact model (Icarus)",
+    "flow": "routed calibration logic (OpenROAD)",
+}
+FIRST = "<!-- rows: written by doc/plots.py from the run's spec/values.csv; edit the script, not this table -->"
+LAST = "<!-- end of rows -->"
+
+
+def rows(run):
+    """Every row of the specification and the project, in the order of the configuration files."""
+    specs = []
+    for name, kind in (("signoff/adc.limits.toml", "specification"), ("signoff/adc.toml", "project")):
+        with open(ROOT / name, "rb") as handle:
+            specs += [(spec, "stretch" if spec.get("stretch") else kind) for spec in tomllib.load(handle).get("spec", [])]
+    return specs
+
+
+def number(value, unit):
+    text = f"{value:.3g}" if abs(value) < 1000 else f"{value:.0f}"
+    return f"{text} {unit}".strip()
+
+
+def rows_table(run, label, datasheet):
+    """Limit, worst figure, margin, corner and source of every row, written between the datasheet's markers."""
+    path = run / "spec" / "values.csv"
+    with open(path) as handle:
+        found = list(csv.DictReader(handle))
+    lines = [f"Figures from the {label}. The figure is the worst over the corners (and samples or targets) that "
+             "the row names, and the margin is its distance from the limit, negative where the row is missed.", "",
+             "| Row | Limit | Figure | Margin | Where | Source | Kind |", "|---|---|---|---|---|---|---|"]
+    for spec, kind in rows(run):
+        entries = [(row["where"], float(row["value"])) for row in found if row["row"] == spec["name"]]
+        unit = spec.get("unit", "")
+        limit = (f"at least {number(spec['min'], unit)}" if "min" in spec else f"at most {number(spec['max'], unit)}")
+        source = SOURCES.get(spec["figure"].split(".")[0], "")
+        if not entries:
+            lines.append(f"| `{spec['name']}` | {limit} | not measured | | | {source} | {kind} |")
+            continue
+        where, value = (min if "min" in spec else max)(entries, key=lambda entry: entry[1])
+        margin = value - spec["min"] if "min" in spec else spec["max"] - value
+        lines.append(f"| `{spec['name']}` | {limit} | {number(value, unit)} | {number(margin, unit)} | {where} "
+                     f"| {source} | {kind} |")
+    replace_between(datasheet, FIRST, LAST, lines)
+
+
+MODEL_FIRST = "<!-- model: written by doc/plots.py from the run's model and bench logs; edit the script, not this table -->"
+MODEL_LAST = "<!-- end of model -->"
+
+
+def replace_between(path, first, last, lines):
+    text = path.read_text()
+    if first not in text or last not in text:
+        sys.exit(f"plots: {path} has no markers {first!r}")
+    head, rest = text.split(first, 1)
+    _, tail = rest.split(last, 1)
+    path.write_text(head + first + "\n" + "\n".join(lines) + "\n" + last + tail)
+
+
+def model_table(run, label, datasheet):
+    """What the correction buys at each corner, and the model's parameters beside the full benches' figures."""
+    table = values(run)
+    figures = {corner: printed(run, "model", corner) for corner in CORNERS}
+    lines = [f"Model figures at each corner from the {label}.", "",
+             "| Corner | SNDR fs/8, corrected | without correction | SNDR 0.45 fs, corrected | without correction "
+             "| SFDR, corrected | Gain estimate error | Model gain against the gain deck |",
+             "|---|---|---|---|---|---|---|---|"]
+    for corner, found in figures.items():
+        lines.append(f"| {corner} | {found['sndr_fs8']:.2f} dB | {found['sndr_fs8_uncorrected']:.2f} dB "
+                     f"| {found['sndr_045fs']:.2f} dB | {found['sndr_045fs_uncorrected']:.2f} dB "
+                     f"| {found['sfdr_db']:.1f} dB | {found['gain_estimate_signed_pct']:+.3f}% "
+                     f"| {found['gain_model']:.5f} against {found['gain_measured']:.5f} "
+                     f"({found['gain_error_signed_pct']:+.3f}%) |")
+
+    def full(row, corner):
+        chosen = [value for (name, where), value in table.items() if name == row and where.startswith(corner)]
+        return ", ".join(f"{value:.2f}" for value in chosen) or "not measured"
+
+    lines += ["", "The model's own block simulations beside the full benches of the same run. The full benches' "
+              "threshold errors are those of the outer and the inner comparator (targets 0 and 1).", "",
+              "| Corner | Offset sigma (model) | `comparator_offset`, 30 samples | Threshold error outer, inner (model) "
+              "| `comparator_array` | Skew (model) | `sampling_skew` | Open-loop gain | Settling tau | Noise estimate |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for corner, found in figures.items():
+        lines.append(f"| {corner} | {found['offset_sigma_mv']:.2f} mV | {full('comparator_offset', corner)} mV "
+                     f"| {found['threshold_outer_mv']:+.2f}, {found['threshold_inner_mv']:+.2f} mV "
+                     f"| {full('comparator_array_threshold', corner)} mV | {found['skew_ns']:+.2f} ns "
+                     f"| {full('sampling_skew', corner)} ns | {found['open_loop_gain_min_db']:.1f} dB "
+                     f"| {found['tau_ns']:.1f} ns | {found['noise_uvrms']:.0f} uVrms |")
+    replace_between(datasheet, MODEL_FIRST, MODEL_LAST, lines)
 
 
 def spectrum_plot(run, corner, title, out):
@@ -159,6 +257,9 @@ def main():
               f"Transistors (extracted core), 12 conversions, {arguments.label}")
     print("plots: drawn core", flush=True)
     core_picture(arguments.out / "mdac1_core.png")
+    print("plots: rows of the datasheet", flush=True)
+    rows_table(arguments.run, arguments.label, ROOT / "doc" / "datasheet.md")
+    model_table(arguments.run, arguments.label, ROOT / "doc" / "datasheet.md")
 
 
 if __name__ == "__main__":
