@@ -91,9 +91,17 @@ clean:
 	rm -rf $(BUILD)
 
 # README test command: pytest, then every configuration whole
+# The configurations run at the same time, each into its own log, which is printed once all have ended.
 check: install rtl layout
 	$(PYTHON) -m pytest -q tests
+	mkdir -p $(BUILD)
+	status=0; pids=""; logs=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	  log=$(BUILD)/signoff-$$(basename $$config .toml).log; logs="$$logs $$log"; \
+	  echo "signoff run $$config, log in $$log"; \
+	  signoff run $$config > $$log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for log in $$logs; do echo "== $$log"; cat $$log; done; \
+	exit $$status

@@ -115,6 +115,7 @@ def spectra(stages, gain, skew, rng_seed, folder):
         comparator_inputs = sine(SINE_RECORD, cycles, amplitude, delay=skew)
         bits = dither_bits(SINE_RECORD, skip=1 << ESTIMATE_LOG2)
         counts = converter.convert(inputs, 2 * bits - 1, stages, np.random.default_rng(rng_seed), comparator_inputs)
+        figures[f"residues_outside_{name}"] = clipped(counts)
         records = {}
         for label, register in (("", gain), ("_uncorrected", calibration.UNITY)):
             records[label] = corrected_codes(counts, bits, register)
@@ -135,6 +136,12 @@ def estimate_track(counts, bits, folder):
                delimiter=",", header="conversions,estimate", comments="")
 
 
+def clipped(counts):
+    """Conversions whose stage-1 residue left the back end's range, |B| above 64 LSB."""
+    _, twice_b = calibration.decode(counts[:, 0], counts[:, 1], counts[:, 2])
+    return int(np.count_nonzero(np.abs(twice_b) > 128))
+
+
 def sine_estimate(stages, skew):
     """Estimate register after one 2^22-conversion window of the -1 dBFS sine near fs/8, with its record."""
     count = 1 << ESTIMATE_LOG2
@@ -144,9 +151,9 @@ def sine_estimate(stages, skew):
     counts = converter.convert(sine(count, cycles, amplitude), 2 * bits - 1, stages,
                                np.random.default_rng(NOISE_SEED), sine(count, cycles, amplitude, delay=skew))
     windows = calibration.calibrate(counts, bits).windows
-    if len(windows) != 1 or not windows[0]["accepted"]:
-        sys.exit(f"{BENCH}: the sine's 2^{ESTIMATE_LOG2}-conversion window was not accepted: {windows}")
-    return windows[0]["estimate"], counts, bits
+    if len(windows) != 1:
+        sys.exit(f"{BENCH}: the sine's record closed {len(windows)} windows instead of one: {windows}")
+    return windows[0], counts, bits
 
 
 def main():
@@ -158,8 +165,8 @@ def main():
     # OTA transfer, operating point and bandwidth
     bandwidth = ngspice_run.parse(BENCH, "bandwidth", *results["bandwidth"][:2], ["h0", "f3db"])
     hold = ngspice_run.parse(BENCH, "hold", *results["hold"][:2])
-    outputs, summing = blocks.transfer(folder / "hold_transfer.txt")
-    mismatch_outputs, mismatch_summing = blocks.transfer(folder / "hold_mismatch_transfer.txt")
+    outputs, summing = blocks.transfer(folder, "hold")
+    mismatch_outputs, mismatch_summing = blocks.transfer(folder, "hold_mismatch")
     gate = sum(hold[f"@n.xs1.{name}.n{kind}[cgg]"] for name, kind in devices)
     transconductance = sum(hold[f"@n.xs1.{name}.n{kind}[gm]"] for name, kind in devices)
 
@@ -205,7 +212,12 @@ def main():
         input_noise=noise_total, reference_scale=reference_scale)
     units_gain = drawn_transfer.slope() * float(np.sum(drawn_units)) / 8 * reference_scale
 
-    register, counts, bits = sine_estimate(stages, skew)
+    # A rejected window leaves the logic at a gain of 1, which is then what the correction uses.
+    window, counts, bits = sine_estimate(stages, skew)
+    register = window["estimate"] if window["accepted"] else calibration.UNITY
+    if not window["accepted"]:
+        print(f"model: the busy test rejected the sine's window (estimate {window['estimate']}), so the gain stays 1")
+    outside = clipped(counts)
     estimate = register / calibration.UNITY
     estimate_error = 100 * (estimate / units_gain - 1)
     estimate_track(counts, bits, folder)
@@ -233,6 +245,7 @@ def main():
         "noise_amplifier_uvrms": noise_amplifier * 1e6,
         "gain_units": units_gain, "gain_dither": drawn_transfer.slope() * drawn_dither / 0.25 * reference_scale,
         "gain_estimate": estimate, "gain_estimate_signed_pct": estimate_error,
+        "estimate_window_accepted": int(window["accepted"]), "residues_outside_estimate_window": outside,
         "stage1_threshold_worst_mv": stage1_worst * 1e3, "stage1_redundancy_mv": REDUNDANCY1 * 1e3,
         "stage2_threshold_worst_mv": worst * 1e3, "stage2_redundancy_mv": REDUNDANCY2 * 1e3,
     }

@@ -98,7 +98,9 @@ def hold_deck(env, header, devices, loaded, name):
 
     The summing nodes and the CMFB sense nodes float in hold. A 1 TH inductor closes each at DC
     only, near the level that the reset leaves, and a swept offset on the summing-node side moves
-    the output over the residue range. Above 1 kHz the loop is the capacitive one.
+    the output over the residue range. Above 1 kHz the loop is the capacitive one. The sweep runs
+    from zero offset outward in both directions, because a sweep from one end found a stuck output
+    over its first half at slow_cold with the mismatch drawn.
     """
     probes = " ".join(f"@n.xs1.{device}.n{kind}[{quantity}]" for device, kind in devices
                       for quantity in ("cgg", "gm"))
@@ -111,12 +113,16 @@ let level = h0 / sqrt(2)
 meas ac f3db when h=level fall=1
 print h0 f3db"""
     else:
-        analysis = f"""dc vdiff {-SWEEP_SPAN} {SWEEP_SPAN} {SWEEP_STEP}
+        analysis = f"""set wr_singlescale
+set wr_vecnames
+dc vdiff 0 {SWEEP_SPAN} {SWEEP_STEP}
 let vo = v(outp) - v(outn)
 let vs = v(xs1.topp) - v(xs1.topn)
-set wr_singlescale
-set wr_vecnames
-wrdata {name}_transfer.txt vo vs
+wrdata {name}_transfer_up.txt vo vs
+dc vdiff 0 {-SWEEP_SPAN} {-SWEEP_STEP}
+let vo = v(outp) - v(outn)
+let vs = v(xs1.topp) - v(xs1.topn)
+wrdata {name}_transfer_down.txt vo vs
 op
 print {probes}"""
     return f"""model: stage-1 core in hold, OTA transfer
@@ -193,15 +199,30 @@ rusage time
 """
 
 
-def transfer(path):
-    """Output and summing-node voltage columns of the DC sweep that a hold deck wrote."""
-    points = round(2 * SWEEP_SPAN / SWEEP_STEP) + 1
-    try:
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        sys.exit(f"{BENCH}: no DC transfer in {path}: {error}")
-    if table.shape != (points, 3) or not np.all(np.isfinite(table)):
-        sys.exit(f"{BENCH}: the DC transfer in {path} has {table.shape[0]} rows of {points}")
+# A summing node this far from its output's share of the closure means a stuck output stage.
+SUMMING_LIMIT = 5e-3
+
+
+def transfer(folder, name):
+    """Output and summing-node voltages of the two DC sweeps that a hold deck wrote, by rising output."""
+    points = round(SWEEP_SPAN / SWEEP_STEP) + 1
+    halves = []
+    for half in ("up", "down"):
+        path = pathlib.Path(folder) / f"{name}_transfer_{half}.txt"
+        try:
+            table = np.loadtxt(path, skiprows=1, ndmin=2)
+        except (OSError, ValueError) as error:
+            sys.exit(f"{BENCH}: no DC transfer in {path}: {error}")
+        if table.shape != (points, 3) or not np.all(np.isfinite(table)):
+            sys.exit(f"{BENCH}: the DC transfer in {path} has {table.shape[0]} rows of {points}")
+        halves.append(table)
+    table = np.vstack([halves[0], halves[1][1:]])
+    if np.max(np.abs(table[:, 2])) > SUMMING_LIMIT:
+        sys.exit(f"{BENCH}: the DC transfer of {name} has a summing node {np.max(np.abs(table[:, 2])) * 1e3:.1f} mV "
+                 "from its closure, so the output was stuck")
+    order = np.argsort(table[:, 0])
+    if np.any(np.diff(table[order, 1]) >= 0):
+        sys.exit(f"{BENCH}: the output of {name} does not fall steadily as the offset rises")
     order = np.argsort(table[:, 1])
     return table[order, 1], table[order, 2]
 

@@ -26,20 +26,27 @@ names the test or run that covers it, and says where that test is not built or n
      - Serious
      - A correlation window updates the estimate only if the dither-free back-end code took at least 16 distinct values
        for each sign of r.
-     - Model and logic vectors with a zero input, a DC input near a stage-1 threshold and a slow ramp. Not built yet.
+     - Logic cases ``zero``, ``dc_threshold`` and ``ramp`` of ``model/cases.py``, each through the converter model, the
+       bit-exact model and the RTL in the ``logic`` bench in CI: the zero and the DC windows keep the previous
+       estimate and the ramp's window is accepted, in the model and in the RTL alike. Run.
    * - An input parked on one value for all but a short burst still passes the 16-value test, so a biased estimate
        (2% against the 0.3% limit) is loaded.
      - Serious
      - A window is also rejected when one dither-free value holds more than 1/32 of the conversions of either sign.
-     - Logic vectors of an input parked at 0.5 LSB for all but 1 ms of a window. Not built yet.
+     - Logic case ``parked`` (0.5 LSB for all but 2,000 conversions of a window) in the ``logic`` bench, kept out, and
+       ``share_edge`` (one value at exactly the limit, then one conversion over). The limit is now 1/8, see the finding
+       on the busy test against a sine. Run.
    * - Over-range conversions (past about 118% of full scale) no longer depend on r and pull the estimate towards zero.
      - Serious
      - Conversions whose corrected code lies outside the 10-bit range are neither accumulated nor counted.
-     - Model case and logic vectors with a 25% over-range burst. Not built yet.
+     - Logic case ``over_range_burst``: a whole 2^22-conversion window in which a -1 dBFS sine is scaled to 1.25 of
+       full scale for an eighth of the window, through the model and the RTL in the ``logic`` bench. The window is
+       accepted and its estimate is 0.99030 against 0.990 for the units' path. Run.
    * - The corrected code wraps at and beyond full scale, so +0.52 V reads as a large negative code.
      - Serious
      - The output is clamped and ``over_range`` is set.
-     - Logic vectors at +0.50 V, +0.52 V and -0.51 V. Not built yet.
+     - Logic case ``clamp`` at +0.50 V, +0.52 V, -0.51 V, 0 V and -0.50 V in the ``logic`` bench: the codes are clamped
+       at 4095 and 0 and ``over_range`` is set past full scale. Run.
    * - Comparator offset is largest at the outer taps (0.366 V and 0.834 V), where an NMOS input is near cut-off.
      - Serious
      - The comparator is sized at the outer tap pair for a 3.0 mV target.
@@ -48,17 +55,24 @@ names the test or run that covers it, and says where that test is not built or n
    * - Rounding the corrected code to whole LSBs costs about 3 dB of SNDR at a gain of 0.98.
      - Serious
      - The corrected code keeps 2 fraction bits.
-     - Model case with ideal stages at a gain of 0.98 against 1.00. Not built yet.
+     - ``tests/test_model.py``: with ideal stages at a gain of 0.98 the corrected SNDR of a -1 dBFS sine lies within
+       0.5 dB of the 1.00 case, and the uncorrected one at least 3 dB below. Logic cases ``gain_098`` and ``gain_100``
+       in the ``logic`` bench. Run.
    * - The estimate measures the dither cell, while the correction needs the units' path. A 40 fF cell would leave 0.3%
        at only 2 sigma.
      - Serious
      - The base cell is 120 fF (80 um2), every base cell its own instance, so the mismatch is drawn per cell.
-     - ``gain_estimate`` with the mismatch drawn, and a 100-seed model sweep. Not built yet.
+     - ``gain_estimate`` at every corner in CI, with both arrays drawn from a fixed mismatch seed in the ``model`` bench,
+       against the units' path. The 100-seed sweep is ``make model-seeds`` (``tools/model_seeds.py``), outside CI.
+       SEEDRESULT
    * - Incomplete settling is a gain loss that a model computing the gain from A and C does not see.
      - Serious
      - Tau at most 27 ns at the slow corners, and the model takes A from the OTA's open-loop transfer over the residue
        range.
-     - ``mdac1_settling`` at every corner, and ``model_gain``. The model is not built yet.
+     - ``mdac1_settling`` at every corner, and ``model_gain`` at every corner in CI. The model prints the settling loss
+       that it leaves out (``settling_loss_pct``, from the loaded bandwidth). Met at every corner in the CI run of
+       RUNDATE on commit RUNID, 0.173% worst (slow_hot), with a settling loss below 1e-5% from a tau of 9.5 to
+       19.1 ns.
    * - CI does not fit a 2-core machine with 15 minutes for each ``adc_ramp`` corner.
      - Serious
      - At most 10 minutes for each ``adc_ramp`` corner, 5 s for a comparator offset sample, and faults aimed at short
@@ -68,7 +82,11 @@ names the test or run that covers it, and says where that test is not built or n
    * - Comparator offset, strobe skew and the OTA offset share the +-15.6 mV of redundancy.
      - Minor
      - Comparator target 3.0 mV, OTA offset sigma at most 1 mV, skew at most 2 ns.
-     - Model case with offsets and skew at their budget values. Not built yet.
+     - The ``model`` bench at every corner in CI converts with the measured offset sigma, systematic threshold errors,
+       skew and OTA offset, prints each stage's worst threshold error against its redundancy
+       (``redundancy_margin_mv``) and counts residues that left the back end's range. The logic case ``thresholds``
+       uses the budget values (3 mV sigma and 3 mV systematic). In the CI run of RUNDATE on commit RUNID the
+       smallest margin is 6.0 mV (slow_cold) and no residue left the back end's range at any corner.
    * - Switch charge injection shifts what the stage-2 and flash comparators see, by a code-dependent amount.
      - Open
      - None beyond sizing. It depends on the transistor sizes.
@@ -81,7 +99,9 @@ names the test or run that covers it, and says where that test is not built or n
      - The PRBS starts from a seed whose first conversions take both values and both transitions, and ``adc_ramp``
        fails when the recorded r lacks either. The recorded d1, d2, d3 and r are to be replayed through the
        correction RTL with the measured gain.
-     - ``adc_ramp`` checks the r pattern now. The replay through the RTL is not built yet.
+     - ``adc_ramp`` checks the r pattern, and replays its 12 conversions' d1, d2, d3 and r through the correction RTL in
+       Icarus with the measured gain. Project row ``calibration_replay`` requires the RTL's codes to equal the bit-exact
+       model's at every corner. Met in the CI run of RUNDATE on commit RUNID (no code differs at any corner).
    * - The comparators' input devices drew their inversion charge from the nodes they read. Sixteen stage-2
        comparators pulled the stage-1 output common mode from 0.60 V to 0.35 V and the residue to about 40% of its
        value within 1 ns of their strobe, so the stage-2 count stayed within -1 to 1 and the first converter was 38 LSB
@@ -134,8 +154,8 @@ names the test or run that covers it, and says where that test is not built or n
      - ``sampling_skew`` (project row, at most 0.5 ns) reads both instants from a held input and two opposite ramps
        through stage 1 with its ladder, clock generator, bias and stage 2. It missed at every corner, 0.59 ns
        (fast_cold) to 2.64 ns (slow_hot), because the MDAC's top plates track with 0.72 ns at typical, not 1.4 ns.
-       See the finding on the sampling skew below for the fix. The model case with the measured skew is not built
-       yet.
+       See the finding on the sampling skew below for the fix. The ``model`` bench measures the skew at each corner
+       and converts with it.
    * - The stage-1 unit plates connected to the references when phase 2 rose, while the comparators' latches change
        only at the strobe 11 to 23 ns later, so the plates first took the previous conversion's code. At slow_cold a
        change from +60 mV to -480 mV left the residue 700 mV off 40 ns into phase 2, and a summing node pulled near
@@ -161,7 +181,8 @@ names the test or run that covers it, and says where that test is not built or n
      - Moderate
      - The model takes the measured systematic errors, sigma and skew and prints each stage's worst threshold error
        against the redundancy.
-     - The model's redundancy figure and its sine at 0.45 fs. Not built yet.
+     - The ``model`` bench's redundancy figure and its sine at 0.45 fs at every corner in CI: 6.0 mV of margin at
+       the worst corner (slow_cold) and at least 60.1 dB of SNDR at 0.45 fs in the CI run of RUNDATE on commit RUNID.
    * - Two devices of the bias cell were single 16 um fingers, while the kit's model does not scale a single finger
        with its width. Drawn as 4 um fingers, the core ran at 2.4 uA at slow_cold (the cell had leaned on the wide
        finger's extra current), under the 5 uA that ``bias_startup`` requires.
@@ -178,3 +199,38 @@ names the test or run that covers it, and says where that test is not built or n
        (``doc/notes/adc-ramp-cpu.md``, ``doc/notes/comparator-array-cpu.md``).
      - ``.ci/run`` prints each bench's analysis time, ``adc_ramp``'s ``cpu_s`` a corner, and its own wall time. Figures
        in the README.
+   * - The busy test's limit of 1/32 for one dither-free value rejected a -1 dBFS sine near fs/8 in the model at
+       typical (66,444 conversions of one sign on one value against 65,536), and every sine from -3 to -30 dBFS puts
+       3.4% to 8.5% of a sign's conversions on its peak value. The calibration would have updated only for sines within
+       about 1 dB of full scale.
+     - Serious
+     - The limit is 1/8, which still rejects an input parked for all but a short burst. The 16-value test now decides
+       on its own for inputs of 8 to 15 values (``doc/notes/busy-share.md``).
+     - Logic cases ``sine_fs8`` and ``sine_045`` at a gain of 0.98, ``share_edge`` and ``distinct_edge`` in the
+       ``logic`` bench, and the ``model`` bench's 2^22-conversion window of the fs/8 sine at every corner, whose
+       verdict it prints (``estimate_window_accepted``). A rejected window leaves the correction at a gain of 1, as
+       in the logic. Run.
+   * - The model took the DAC and dither plates to swing by the ideal reference. On the extracted core the plates'
+       step is 0.25% short at typical, so the model's stage-1 gain was 0.41% above the gain deck's against the 0.2% of
+       ``model_gain``.
+     - Serious
+     - The model bench's gain deck reads the dither plates' step as p2e falls, and the model scales the DAC and dither
+       terms by it (``doc/notes/model-gain.md``).
+     - ``model_gain`` at every corner in CI, 0.059% to 0.173% in the CI run of RUNDATE on commit RUNID.
+   * - The model's own offset sigma, from 16 mismatched comparators with a binary search of 40 ns steps, reads 1.3 to
+       2.0 mV where ``comparator_offset`` reads 2.0 to 3.8 mV with 30 samples at 2 MHz, so its redundancy margin is
+       optimistic by up to three times the difference.
+     - Moderate
+     - None yet. Four seeds of the same deck at typical gave 1.55 to 2.84 mV, so one seed's figure is uncertain by
+       about a third, and more comparators would not fit the model's 5 CPU-minutes. The datasheet sets the two
+       figures side by side.
+     - The ``model`` bench and ``comparator_offset`` in the same CI run, compared in ``doc/datasheet.md``. Not
+       mended.
+   * - The busy test's histogram (98 values a sign, 19-bit counters) gives the calibration logic about 4,000
+       flip-flops and 23,000 cells, and detailed routing took 12 of the flow's 18 minutes with four threads, a large
+       share of CI's 60 minutes.
+     - Moderate
+     - None yet. A histogram of fewer, wider bins or a heavy-hitter counter would shrink it, but must keep the rule
+       exact enough for the parked and distinct cases.
+     - The ``flow`` bench in CI prints its wall time: FLOWWALL minutes in the CI run of RUNDATE on commit RUNID,
+       beside the other benches. Not mended.

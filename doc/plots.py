@@ -55,6 +55,7 @@ SOURCES = {
     "model": "model, parameters simulated on the extracted core", "logic": "RTL against the bit-exact model (Icarus)",
     "flow": "routed calibration logic (OpenROAD)",
 }
+ROW_SOURCES = {"calibration_replay": "RTL (Icarus) on the codes of the transistor converter, extracted core"}
 FIRST = "<!-- rows: written by doc/plots.py from the run's spec/values.csv; edit the script, not this table -->"
 LAST = "<!-- end of rows -->"
 
@@ -85,7 +86,7 @@ def rows_table(run, label, datasheet):
         entries = [(row["where"], float(row["value"])) for row in found if row["row"] == spec["name"]]
         unit = spec.get("unit", "")
         limit = (f"at least {number(spec['min'], unit)}" if "min" in spec else f"at most {number(spec['max'], unit)}")
-        source = SOURCES.get(spec["figure"].split(".")[0], "")
+        source = ROW_SOURCES.get(spec["name"], SOURCES.get(spec["figure"].split(".")[0], ""))
         if not entries:
             lines.append(f"| `{spec['name']}` | {limit} | not measured | | | {source} | {kind} |")
             continue
@@ -128,8 +129,9 @@ def model_table(run, label, datasheet):
         chosen = [value for (name, where), value in table.items() if name == row and where.startswith(corner)]
         return ", ".join(f"{value:.2f}" for value in chosen) or "not measured"
 
-    lines += ["", "The model's own block simulations beside the full benches of the same run. The full benches' "
-              "threshold errors are those of the outer and the inner comparator (targets 0 and 1).", "",
+    lines += ["", "The model's own block simulations beside the full benches of the same run. The full benches print "
+              "the size of the threshold error of the outer and the inner comparator (targets 0 and 1), the model "
+              "its sign too.", "",
               "| Corner | Offset sigma (model) | `comparator_offset`, 30 samples | Threshold error outer, inner (model) "
               "| `comparator_array` | Skew (model) | `sampling_skew` | Open-loop gain | Settling tau | Noise estimate |",
               "|---|---|---|---|---|---|---|---|---|---|"]

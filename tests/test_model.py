@@ -118,10 +118,26 @@ def test_skew_moves_the_stage1_decision():
     assert plain[0, 0] == 9 and late[0, 0] == 8
 
 
-def test_transfer_file_must_be_whole(tmp_path):
-    path = tmp_path / "transfer.txt"
-    path.write_text(" v-sweep vo vs\n-5e-2 0.49 -2e-4\n")
+def test_transfer_files_must_be_whole_and_unstuck(tmp_path):
+    def write(half, rows):
+        (tmp_path / f"hold_transfer_{half}.txt").write_text(" v-sweep vo vs\n" + "".join(
+            f"{offset:.6e} {output:.6e} {summing:.6e}\n" for offset, output, summing in rows))
+
+    offsets = np.linspace(0, 0.05, 21)
+    write("up", [(v, -10 * v, 1e-4 * v) for v in offsets])
+    write("down", [(-v, 10 * v, -1e-4 * v) for v in offsets])
+    outputs, summing = model_stage1.transfer(tmp_path, "hold")
+    assert len(outputs) == 41 and np.all(np.diff(outputs) > 0)
+
+    # a stuck output stage leaves the summing node far from its closure
+    write("down", [(-v, 0.017, -v + 0.0017) for v in offsets])
     with pytest.raises(SystemExit):
-        model_stage1.transfer(path)
+        model_stage1.transfer(tmp_path, "hold")
+
+    # a short sweep or a missing half fails
+    write("down", [(-v, 10 * v, -1e-4 * v) for v in offsets[:-1]])
     with pytest.raises(SystemExit):
-        model_stage1.transfer(tmp_path / "missing.txt")
+        model_stage1.transfer(tmp_path, "hold")
+    (tmp_path / "hold_transfer_up.txt").unlink()
+    with pytest.raises(SystemExit):
+        model_stage1.transfer(tmp_path, "hold")

@@ -9,14 +9,23 @@ import sys
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?)", re.M)
 
 
+OWN = re.compile(r"^(?:flow_)?cpu_s = ([0-9]+(?:\.[0-9]*)?)", re.M)
+
+
 def bench_seconds(bench):
-    """ngspice analysis time over every log of a bench, including each deck of a command bench."""
+    """ngspice analysis time over every log of a bench, including each deck of a command bench.
+
+    A command bench that runs no ngspice (the logic in Icarus, the flow in OpenROAD) is counted by
+    the CPU seconds that it prints itself.
+    """
     logs = sorted(bench.rglob("*.log"))
     if not logs:
         sys.exit(f"cpu_report: {bench} holds no log")
     values = [float(value) for log in logs for value in ANALYSIS.findall(log.read_text(errors="replace"))]
     if not values:
-        sys.exit(f"cpu_report: no log under {bench} reports an ngspice analysis time")
+        values = [float(value) for log in bench.rglob("command.log") for value in OWN.findall(log.read_text())]
+    if not values:
+        sys.exit(f"cpu_report: no log under {bench} reports an ngspice analysis time or its own CPU seconds")
     return sum(values), len(logs)
 
 

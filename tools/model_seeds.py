@@ -42,7 +42,7 @@ def one_seed(folder, out, seed, figures):
     gate = figures["input_gate_ff"] * 1e-15
     drawn = [stage1.side(*blocks.capacitances(values, s), blocks.summing_wiring(couplings, s), gate) for s in "pn"]
     units, dither, loading = stage1.weights(drawn)
-    transfer = stage1.Transfer(*blocks.transfer(folder / "hold_transfer.txt"), loading)
+    transfer = stage1.Transfer(*blocks.transfer(folder, "hold"), loading)
     rng = np.random.default_rng(bench.COMPARATOR_SEED)
     sigma = figures["offset_sigma_mv"] / 1000
     outer, inner = figures["threshold_outer_mv"] / 1000, figures["threshold_inner_mv"] / 1000
@@ -55,8 +55,10 @@ def one_seed(folder, out, seed, figures):
         offset1=figures["ota_offset_mv"] * 8 / 1000, input_noise=figures["noise_uvrms"] * 1e-6,
         reference_scale=figures["reference_scale"])
     units_gain = transfer.slope() * float(np.sum(units)) / 8 * figures["reference_scale"]
-    register, _, _ = bench.sine_estimate(stages, skew)
-    return 100 * (register / calibration.UNITY / units_gain - 1)
+    window, _, _ = bench.sine_estimate(stages, skew)
+    if not window["accepted"]:
+        sys.exit(f"model_seeds: seed {seed}: the busy test rejected the sine's window")
+    return 100 * (window["estimate"] / calibration.UNITY / units_gain - 1)
 
 
 def main():
@@ -75,7 +77,7 @@ def main():
     os.environ.setdefault("SPICE_USERINIT_DIR", str(folder.parents[2] / "spice"))
 
     # run the seeds
-    out = arguments.out / folder.name
+    out = arguments.out.resolve() / folder.name
     errors = {}
     with concurrent.futures.ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
         futures = {pool.submit(one_seed, folder, out, seed, figures): seed for seed in range(1, arguments.seeds + 1)}

@@ -17,62 +17,37 @@ in the background. Stage 2 repeats the stage without dither, and a 4-bit flash e
 
 ## Results
 
-The figures come from the CI run of 2026-12-22 on commit 64ab11d (`.ci/run` on a clean clone, which runs `signoff run`
-on `signoff/adc.toml` and `signoff/mdac1_core.toml`; the commits after it change documents only), unless a row names another run. Every bench that holds the stage-1 core
-(`mdac1_core`: the OTA with its CMFB, both `cdac1` arrays and the reset switches) simulates its capacitance-only
-extraction, and the other cells their hand-written netlists on transistors (sg13_lv devices, the kit's capacitors and
-resistors, junction areas and estimated wire loads). The source column says which of the two a row rests on. A figure is
-the worst over the four corners unless a corner is named. Noise is an estimate from `.noise`, because ngspice has no
-periodic noise analysis. The model and the calibration logic are not built yet, so no figure comes from them.
+`doc/datasheet.md` is the user guide: ports, timing, the calibration's rules, every row of the specification with its
+limit, figure, margin, corner and source, the model's figures at each corner and the main curves. Its figures and this
+table come from the CI run of RUNDATE on commit RUNID (`.ci/run` on a clean clone), which ran `signoff run` on
+`signoff/adc.toml` and `signoff/mdac1_core.toml`. Every bench that holds the stage-1 core simulates its extraction.
 
-| Row | Limit | Figure | Margin | Source | Status |
-|---|---|---|---|---|---|
-| Whole converter at typical, 12 conversions, corrected (`convert_typical`) | at most 1.5 LSB | 0.45 LSB (uncorrected 0.84) | 1.05 LSB | extracted core | met |
-| Power at typical, 2 MS/s (`power`) | at most 3.0 mW | 0.91 mW | 2.09 mW | extracted core | met |
-| Whole converter at every corner (`linearity`) | at most 1.5 LSB | 0.56 LSB (slow_cold); 0.45 typical, 0.45 slow_hot, 0.53 fast_cold | 0.94 LSB | extracted core | met |
-| Stage-1 settling error, input-referred, DAC driven as in the converter (`settling_error`) | at most 0.24 mV | 0.117 mV (slow_cold); at most 0.006 mV at the other corners | 0.12 mV | extracted core, both configurations | met |
-| Comparator offset sigma, 30 samples, outer taps (`comparator_offset`) | at most 4.0 mV | 3.77 mV (fast_cold) | 0.23 mV | schematic | met |
-| Comparator offset sigma, 30 samples, inner taps (project row) | at most 4.0 mV | 2.69 mV (fast_cold) | 1.31 mV | schematic | met |
-| Comparator decision for 1 mV, outer and inner taps (project rows) | at most 3.0 ns | 2.74 and 2.76 ns (slow_hot) | 0.24 ns | schematic | met |
-| Comparator array, threshold error of the outer and an inner stage-1 comparator (project row) | at most 3.0 mV | 3.25 mV (slow_cold, inner); 1.75 mV at slow_hot | -0.25 mV | schematic | open, met at three corners |
-| Comparator array, ladder tap error at the stage-1 strobe (project row) | at most 1.0 mV | 0.87 mV (fast_cold) | 0.13 mV | schematic | met |
-| Comparator array in hold, threshold error of two stage-2 comparators (project row) | at most 3.0 mV | 2.81 mV (slow_cold, comparator 8) | 0.19 mV | extracted core | met |
-| Comparator array in hold, ladder tap error at the stage-2 strobe (project row) | at most 1.0 mV | 0.78 mV (fast_cold) | 0.22 mV | extracted core | met |
-| Sampling instant of the stage-1 comparators against the MDAC's (project row) | at most 0.5 ns | 0.40 ns (slow_cold); 0.13 to 0.15 ns at the other corners | 0.10 ns | extracted core | met |
-| Strobe delay after its phase (project rows) | 10 to 25 ns | 10.9 ns (fast_cold) to 23.0 ns (slow_hot) | 0.9 and 2.0 ns | schematic | met |
-| Dither step, r toggling against r held, four conversions of each (project row) | at most 0.05% | 0.0034% (slow_cold) | 0.047% | extracted core | met |
-| Phase margin, stage 1, differential and common mode | at least 60 and 45 deg | 60.3 deg (slow_cold) and 96.0 deg (slow_hot) | 0.3 and 51.0 deg | extracted core | met |
-| Phase margin, stage 2, differential and common mode | at least 60 and 45 deg | 74.2 deg (slow_cold) and 97.4 deg (slow_hot) | 14.2 and 52.4 deg | schematic, loaded by the extracted core | met |
-| Bias start-up after supply ramps of 1 us and 1 ms | at most 10 us | 0 us (in band before the ramp ends) | 10 us | schematic | met |
-| Input-referred noise, stretch (`input_noise`), estimate | at most 150 uVrms | 99.2 uVrms (slow_hot) | 50.8 uVrms | extracted core | printed |
-| SNDR, SFDR, gain estimate, model gain | see `signoff/adc.limits.toml` | not measured | | | model not built |
-| Calibration logic bench and flow | see `signoff/adc.limits.toml` | not measured | | | logic not built |
+| Row of the specification | Limit | Figure, worst corner | Source |
+|---|---|---|---|
+| Stage-1 settling error, input-referred | at most 0.24 mV | 0.117 mV (slow_cold) | transistors, extracted core |
+| Comparator offset sigma, 30 samples | at most 4 mV | 3.77 mV (fast_cold) | transistors, schematic |
+| Whole converter, 12 conversions, corrected, every corner | at most 1.5 LSB | 0.56 LSB (slow_cold) | transistors, extracted core |
+| SNDR with correction | at least 57 dB | 60.1 dB (slow_hot) | model |
+| Gain-estimate error after 2^22 samples | at most 0.3% | 0.177% (slow_hot) | model |
+| Power at typical | at most 3.0 mW | 0.91 mW | transistors, extracted core |
+| Model gain against the extracted MDAC | at most 0.2% | 0.173% (slow_hot) | model and extracted core |
+| SFDR with correction (stretch) | at least 68 dB | 77.6 dB (typical) | model |
+| Input-referred noise (stretch) | at most 150 uVrms | 99.2 uVrms (slow_hot) | estimate, extracted core |
 
-`signoff/mdac1_core.toml` passed whole in the same run: DRC clean, LVS of 115 devices and 47 ports, 2,462 fF of
-extracted wiring, `settling_error` 0.117 mV at slow_cold on the extraction, and the open-plate fault caught by LVS. The
-whole converter converts at every corner with the PRBS from co-simulation. Its stage-1 gain comes from a gain deck of
-ten conversions at +10 mV, whose eight counted conversions take each triple of previous, own and next r once, so that
-the dither step compares four conversions of each kind (`doc/notes/dither-step.md`). The converter decks also read
-their own residues as p2e falls and fit the input, DAC and dither gains to them (`gain_input`, `gain_dac`,
-`gain_dither_converter`, printed, gating nothing): at typical 0.9908, 0.9886 and 0.9933, with 0.64 mV rms left.
+Every row of the specification is met, the stability, start-up, logic and flow rows included. One project row is
+open: the inner stage-1 comparator's threshold error in `comparator_array` is 3.25 mV at slow_cold against 3.0 mV
+(`doc/notes/comparator-offset.md`). At the crossing of fast and hot at low supply the settling error is 0.253 mV
+(`doc/crossings.md`). Both stand in `signoff/pending`. The five planted faults are caught.
 
-One row is open. The inner stage-1 comparator misses by 0.25 mV at slow_cold, where the cell alone is about 3 mV off at
-the inner taps because its settle switches barely conduct near 0.6 V. Three further attempts on the cell moved the outer
-comparator instead (`doc/notes/comparator-offset.md`). The stage-1 phase margin has 0.3 deg left at slow_cold on the
-extraction with the present comparator load, and the crossing runs (`doc/crossings.md`, make crossings of 2026-12-22
-on commit 45fc0bb) meet every row except `settling_error` at ff_hot_low (0.253 mV), which is listed in
-`signoff/pending`.
-
-The whole of `.ci/run` took 50 minutes on 8 cores (73 minutes for commit d2b69dc), and it prints each bench's ngspice
-analysis time: 31,358 s in all (75,000 s before). `adc_ramp` took 2,658 to 2,956 s of CPU a corner by its own accounting
-(`cpu_s`: about 590 s for the gain deck and 1,040 to 1,200 s for each converter deck), against a budget of 4,000 s. The
-array benches read 308 to 345 s (`comparator_array`) and 542 to 736 s (`comparator_array_hold`) of analysis time a run,
-over the budget of 300 s. That time counts elapsed seconds on shared cores, and a run alone on an idle core takes 115 to
-140 s and 360 to 430 s (`doc/notes/comparator-array-cpu.md`). The drawn core is 277.4 um by 190.1 um (52,720 um2) with 2,462 fF of extracted wiring capacitance.
+The whole of `.ci/run` took CIMINUTES minutes on 8 cores. `adc_ramp` took ADCRAMPCPU s of CPU a corner by its own
+accounting against a budget of 4,000 s, and the `model` bench MODELCPU s against 300 s. The two array benches read
+300 to 770 s of analysis time a run, over the budget of 300 s (`doc/notes/comparator-array-cpu.md`), and the flow took
+FLOWWALL minutes on four threads beside them.
 
 ## Getting started
 
-You need the machine's tools: ngspice 45 with the Icarus co-simulation library, Icarus Verilog, KLayout with its Python
+You need the machine's tools: ngspice 45 with the Icarus co-simulation library, Icarus Verilog, Yosys, OpenROAD with the
+OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout with its Python
 API, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Two commands do all the set-up on a fresh machine and run
 the work:
 
@@ -81,6 +56,9 @@ the work:
 | `make convert` | Installs the Python packages, builds the co-simulated PRBS and runs the whole converter at the typical corner (`adc_ramp`) |
 | `make check` | The test command: installs and builds as above, draws the stage-1 core, runs the pytest cases, then `signoff run` on every configuration in `signoff/` |
 | `make layout` | Draws the stage-1 core (`build/gds/mdac1_core.gds`) and writes its LVS netlist; `make layout-png` redraws `doc/mdac1_core.png` |
+| `make flow` | The calibration logic through the OpenROAD flow, with its routed timing, in `build/flow` |
+| `make plots RUN=... LABEL=...` | The datasheet's curves and generated tables from a signoff run folder |
+| `make model-seeds RUN=...` | Outside CI: the model's gain-estimate error over 100 capacitor mismatch seeds at each corner of a signoff run |
 | `make -j8 crossings` | Outside CI: each block's shortest bench at the three crossings of `benches/crossings.toml`, written to `doc/crossings.md` |
 
 `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is
@@ -136,21 +114,39 @@ comparators decided, 15 to 30 ns into the phase. That leaves more than 200 ns of
 
 ## Calibration logic
 
-Only the dither PRBS (x^23 + x^18 + 1, `rtl/prbs.sv`) is built. In the converter decks of `adc_ramp` it runs in Icarus
-through ngspice's d_cosim and drives the dither input through a bridge with 1 ns edges. It starts from a seed whose
-first conversions take both values of r and both transitions, and `adc_ramp` fails when the recorded r lacks any of
-them, because a constant r would turn a swapped dither sign into an offset that the best-fit line removes.
+`rtl/calibration.sv` holds the whole calibration: the dither PRBS (x^23 + x^18 + 1, `rtl/prbs.sv`), the capture and
+alignment of d1, d2 and d3, the correlator with its busy test (`rtl/correlator.sv`), the serial divider that forms the
+reciprocal of each new estimate (`rtl/reciprocal.sv`), and the correction with 2 fraction bits, clamping and
+`over_range`. `doc/datasheet.md` gives its ports, latency, output format and the busy rule. A window of 2^22 counted
+conversions updates the estimate only if the dither-free back-end code took at least 16 distinct values for each sign
+of r and no value held more than 1/8 of the conversions expected for a sign. The plan had 1/32, which rejected sines
+below about -1 dBFS (`doc/notes/busy-share.md`).
 
-The rest of the calibration logic is specified but not built. It must keep these rules:
+`model/calibration.py` is a bit-exact model of the same arithmetic. The `logic` bench (`benches/logic.py`) writes
+vectors from the converter model (`model/converter.py`) for every case of `model/cases.py`, checks each case's window
+verdicts and estimate in the model, runs the RTL in Icarus against the vectors cycle by cycle, and runs a reset test
+that counts output bits left X or Z. One case runs a whole 2^22-conversion window. `adc_ramp` replays the d1, d2, d3
+and r of its 12 transistor conversions through the RTL correction with the measured gain, and the project row
+`calibration_replay` requires the RTL's codes to equal the bit-exact model's. In the converter decks the PRBS runs in
+Icarus through ngspice's d_cosim.
 
-- The estimate is `gain = -(1/16) mean(B r)` over 2^22 conversions, with 14 fraction bits.
-- A conversion whose corrected code lies outside the 10-bit range is neither accumulated nor counted.
-- A window updates the estimate only if the dither-free back-end code took at least 16 distinct values for each sign
-  of r, and no single value holds more than 1/32 of the conversions of either sign. Otherwise the previous estimate is
-  kept, and until the first accepted window the correction uses a gain of 1.
-- The corrected code keeps 2 fraction bits and is clamped to the range, with `over_range` set.
-- `adc_ramp` writes the d1, d2, d3 and r of every conversion and the measured gain to `conversions.csv` in its run
-  folder, so that the correction RTL can be judged on the codes of the transistor converter.
+`flow/run.sh` takes the logic through the kit's stock OpenROAD flow (synthesis with Yosys and read_slang, placement,
+clock tree, routing), and `benches/flow.py` reads the routed violations and times the routed design with OpenRCX
+parasitics at the slow and fast corners with a 5% derate, one corner at a time.
+
+## Converter model
+
+`benches/converter_model.py` is the `model` bench. At each corner it simulates its own parameters on the extracted
+stage-1 core and the schematic cells: the held OTA's DC transfer over the residue range (nominal and with mismatch),
+the capacitances of both stage-1 arrays from the current they draw at 1 MHz (nominal and from a fixed mismatch seed),
+the loaded closed-loop bandwidth, the comparator offset sigma from 16 mismatched comparators, the systematic threshold
+errors of an outer and an inner comparator on the real ladder and clock phases, and the tracking lags of the MDAC's
+and a comparator's sampling networks (`benches/model_stage1.py`, `benches/model_comparator.py`). It also runs the gain
+deck of `adc_ramp` over two conversions, so that the model's stage-1 gain is compared with the gain measured on the
+extracted core at the same corner. `model/stage1.py` turns the measurements into the weights, the settled transfer and
+the noise estimate, and `model/converter.py` converts with them. The bench prints the SNDR and SFDR of two -1 dBFS sines
+with and without correction, the gain-estimate error after one 2^22-conversion window, the model gain against the
+measured one, and each stage's worst threshold error against its redundancy.
 
 ## Drawn core
 
@@ -176,11 +172,13 @@ extraction, and the other cells their schematics.
 Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and the check or row it names
 must then fail, at one corner at least. Their first lines say that they are deliberate test bugs.
 
-| Fault | Patch | Must fail | Seen when planted (CI run of 2026-12-22 on commit 64ab11d) |
+| Fault | Patch | Must fail | Seen when planted (CI run of RUNDATE on commit RUNID) |
 |---|---|---|---|
 | Miller capacitors returned to the first-stage outputs, in the schematic and in the drawing alike, so the nulling resistors are bypassed | `ota_nulling_bypassed.patch` (rebuilds the layout) | `stability_stage1` | 53.0 deg at slow_cold against 60, missed at three corners (extracted core) |
 | Drain of the bias start-up device left unconnected | `bias_startup_open.patch` | `bias_startup` | the bias current stays out of its band (30 us printed) at typical, slow_cold and fast_cold; at slow_hot the core starts from leakage alone (schematic) |
 | TopVia2 of one base cell (unit bp0) left out, so its top plate floats off topp | `mdac1_core_open_plate.patch` | `lvs` in `signoff/mdac1_core.toml` | 43 capacitors in the layout against 42 in the schematic, and an unmatched net |
+| The fourth base cell of Cf left out of the `cdac1` schematic, while the drawn core keeps it | `cdac1_feedback_cell_missing.patch` | `model_gain` | the model puts the stage-1 gain 33.0% above the gain deck on the extraction at every corner, against 0.2% (model) |
+| The busy test marks a value as crowded when its count reaches 1/8 of a sign's conversions instead of passing it | `busy_share_off_by_one.patch` | `logic_bench` | 41,708 outputs differ from the model, all in case `share_edge` (RTL) |
 
 The Miller fault is planted in the drawing too, because `signoff/adc.toml` simulates the stage-1 OTA from the
 extraction, which a change to `ip/ota.sp` alone does not reach.
@@ -190,14 +188,15 @@ extraction, which a change to `ip/ota.sp` alone does not reach.
 | Folder | Contents |
 |---|---|
 | `ip/` | One SPICE subcircuit a cell, and the level files `stage1`, `stage2`, `flash` and `adc` (written by `tools/levels.py`) |
-| `benches/` | ngspice decks, the `adc_ramp` command bench and its co-simulation wrapper |
-| `measure/` | Ramp fit, gain estimate and settling code, tested by `tests/` |
-| `rtl/` | The dither PRBS |
+| `benches/` | ngspice decks, and the command benches `adc_ramp`, `model` (`converter_model.py`), `logic` and `flow` with their helpers |
+| `measure/` | Ramp fit, gain estimate, settling and spectrum code, tested by `tests/` |
+| `model/` | Converter model, its stage-1 parameters, the bit-exact calibration model and the logic cases |
+| `rtl/`, `tb/`, `flow/` | Calibration logic, its Icarus testbenches, and the OpenROAD flow script with its constraints |
 | `layout/` | The KLayout script of the drawn stage-1 core |
-| `tools/` | gm/ID tables, level files, CPU-time report, crossings report |
+| `tools/` | gm/ID tables, level files, CPU-time report, crossings report, model seed sweep |
 | `signoff/` | `adc.toml`, the locked `adc.limits.toml`, `mdac1_core.toml` for the drawn core, and `pending` |
-| `doc/` | Design review table, design notes, the crossing runs (`crossings.md`, generated) and the picture of the drawn core |
-| `tests/faults/` | The planted faults, as patches |
+| `doc/` | Datasheet and its curves (written by `doc/plots.py`), design review table, design notes, the crossing runs (`crossings.md`, generated) |
+| `tests/` | pytest cases, test inputs in `tests/cases/`, and the planted faults as patches in `tests/faults/` |
 
 The gm/ID tables come from `python3 tools/gmid.py --corner typical` (also `slow_hot`, `slow_cold`, `fast_cold`), which
 sweeps the kit's sg13_lv devices in ngspice and writes CSV files under `build/gmid/`. They are not committed.

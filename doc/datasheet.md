@@ -1,0 +1,221 @@
+# pawl-gain: 10-bit, 2 MS/s pipelined ADC with background gain calibration
+
+pawl-gain is a hard macro for motor-drive and current-sense chips on IHP SG13G2 (sg13_lv devices). It converts a 1.0 Vpp
+differential input at 2 MS/s from a 1.08 V to 1.32 V supply over -40 C to 105 C. Finite OTA gain and capacitor mismatch
+move the stage-1 interstage gain by 1% to 2% over the corners, which would leave steps of up to 2 LSB at the sub-range
+edges. A pseudorandom dither of a quarter DAC step enters the stage-1 DAC through a half-unit capacitor pair, and a
+correlator in the calibration logic measures the stage-1 gain from it while the converter runs, so the gain is corrected
+in the background, without a calibration phase.
+
+The macro contains the analog pipeline and the calibration logic. The analog part is hand-written SPICE in `ip/`, and the
+logic is synthesisable SystemVerilog in `rtl/`, which you place with your own standard-cell logic.
+
+## Block diagram
+
+```
+ vinp,vinn -+-[bootstrap]-[MDAC1 x8]--+-[bootstrap]-[MDAC2 x8]--+-[flash, 15 comparators]-- d3[14:0]
+            +-[16 comparators]- d1    +-[16 comparators]- d2    |
+                      dither r --> half-unit pair, latched in phi1
+   vrefp,vrefn -[rsil ladder, 31 taps]-> all 47 comparators      |
+   clk -[clock phases]   [constant-gm bias, vcmi]                v
+                 d1, d2, d3 -> calibration logic (PRBS, correlator, correction) -> code[11:0], gain
+```
+
+Stage 1 resolves 17 levels with an interstage gain of 8 and adds the dither r (+1 or -1) at a quarter of a DAC step.
+Stage 2 repeats the stage without dither, and a 4-bit flash ends the pipeline. All 47 comparators are one
+switched-capacitor StrongARM cell. The stage-1 MDAC core (the OTA with its CMFB, both capacitor arrays and the reset
+switches) is drawn, and every figure that depends on it is simulated from its extraction.
+
+## Operating conditions
+
+| Quantity | Value |
+|---|---|
+| Supply vdd | 1.08 V to 1.32 V, 1.20 V typical |
+| Temperature | -40 C to 105 C |
+| Common mode vcm | 0.60 V, from a low-impedance reference |
+| References vrefp, vrefn | 0.85 V and 0.35 V, from a low-impedance reference, independent of the supply |
+| Full scale | +-0.50 V differential (1.0 Vpp), each input 0.35 V to 0.85 V |
+| LSB | 0.977 mV |
+| Clock | 2 MHz, 50% duty cycle, high while stage 1 samples |
+| Process corners judged | typical (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V, 105 C), slow_cold (ss, 1.08 V, -40 C), fast_cold (ff, 1.32 V, -40 C), passives at their worst or best case beside the transistors |
+
+## Ports
+
+### Analog macro
+
+| Port | Direction | Description |
+|---|---|---|
+| vinp, vinn | in | Differential input |
+| vrefp, vrefn, vcm | in | References and common mode |
+| clk | in | 2 MHz clock |
+| dither | in | PRBS bit r from the calibration logic, launched on the rising clk edge |
+| d1[15:0], d2[15:0] | out | Thermometer codes of stages 1 and 2, held by the comparators' SR latches |
+| d3[14:0] | out | Flash thermometer code |
+| vdd, vss | supply | One supply for the analog blocks, comparators and clock phases |
+
+### Calibration logic (`rtl/calibration.sv`, module `calibration`)
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| clk | in | 1 | The converter's clock |
+| rst_n | in | 1 | Asynchronous reset, active low |
+| d1, d2, d3 | in | 16, 16, 15 | The macro's thermometer codes |
+| dither | out | 1 | r to the macro, a 23-bit PRBS (x^23 + x^18 + 1) |
+| code | out | 12 | Corrected code in quarter LSBs, offset binary: value = code / 4 - 512 LSB, clamped to 0 to 4095 |
+| over_range | out | 1 | The uncorrected code of this conversion lay outside the 10-bit range |
+| gain | out | 16 | Stage-1 gain estimate, 14 fraction bits (16384 is 1.0) |
+| gain_valid | out | 1 | At least one estimate window has been accepted |
+
+## Timing
+
+Stage 1 samples while clk is high. The early phase opens the summing nodes and the comparators' top plates together,
+then the input switches open. Stage 1 amplifies while clk is low, and its unit plates connect to the references once
+its comparators have decided, 15 to 30 ns into the phase. Stage 2 samples the stage-1 residue in the same half cycle and
+amplifies in the next, and the flash samples the stage-2 residue at the end of that half cycle.
+
+The logic takes d1 and d3 on the rising clk edge and d2 on the falling edge, each half a cycle away from the strobe that
+changes it. The d1 of conversion n is taken at rising edge n+1, its d2 half a cycle later and its d3 at rising edge n+2.
+Its corrected code, over_range and the dither value in the same output row appear after rising edge n+3, so the
+latency is three clock cycles.
+
+## Calibration
+
+The back-end code of a conversion is B = 8 k2 + f - 7.5 LSB, where k2 is the number of ones in d2 less 8 and f the
+number of ones in d3. With k1 the number of ones in d1 less 8, the corrected code is 64 k1 + B / gain + 16 r. The
+correlator forms gain = -(1/16) mean(B r) over a window of 2^22 counted conversions (2.1 s at 2 MS/s). A conversion
+whose corrected code lies outside the 10-bit range is neither summed nor counted. The reciprocal of a new estimate is
+formed by a serial divider and takes effect 22 conversions after the end of its window. Until the first accepted window
+the correction uses a gain of 1.
+
+A window updates the estimate only if the input was busy, so that a steady input, which quantises the same way for
+both signs of r, cannot bias the estimate. Busy means that, for each sign of r, the dither-free back-end code
+(B + 16 r) took at least 16 distinct values and no single value held more than 1/8 of the 2^21 conversions expected
+for that sign. Otherwise the previous estimate is kept. A sine from about -30 dBFS to full scale passes this test
+(its peak value holds at most about 8.5% of one sign's conversions in the model), and a DC input, a slow input that
+dwells on a few codes, or an input parked for all but a short burst does not (`doc/notes/busy-share.md`).
+
+The output is clamped at 0 and 4095 (+511.75 LSB), and over_range is set when the uncorrected code lies outside
+the range, so an input beyond full scale never wraps to the opposite end.
+
+## Performance
+
+Each row of the specification is held at the four corners by `signoff run signoff/adc.toml`. The sources are:
+transistors with the stage-1 core extracted (capacitance only) and the other cells as schematics with junction areas
+and estimated wire loads; the model, whose parameters the `model` bench simulates itself at the same corner on the
+extracted core; the RTL in Icarus against its bit-exact model; and the routed logic in OpenROAD. Noise is an estimate
+from `.noise` and kT/C, because ngspice has no periodic noise analysis.
+
+<!-- rows: written by doc/plots.py from the run's spec/values.csv; edit the script, not this table -->
+Figures from the CI run of 2026-12-22 on commit 3315377. The figure is the worst over the corners (and samples or targets) that the row names, and the margin is its distance from the limit, negative where the row is missed.
+
+| Row | Limit | Figure | Margin | Where | Source | Kind |
+|---|---|---|---|---|---|---|
+| `settling_error` | at most 0.24 mV | 0.117 mV | 0.123 mV | slow_cold | transistors, extracted core | specification |
+| `comparator_offset` | at most 4 mV | 3.77 mV | 0.229 mV | fast_cold, sigma of 30 samples | transistors, schematic | specification |
+| `linearity` | at most 1.5 LSB | 0.561 LSB | 0.939 LSB | slow_cold | transistors, extracted core | specification |
+| `sndr` | at least 57 dB | 60.1 dB | 3.06 dB | slow_hot | model, parameters simulated on the extracted core | specification |
+| `gain_estimate` | at most 0.3 % | 0.177 % | 0.123 % | slow_hot | model, parameters simulated on the extracted core | specification |
+| `power` | at most 3 mW | 0.914 mW | 2.09 mW | typical | transistors, extracted core | specification |
+| `sfdr` | at least 68 dB | 77.6 dB | 9.57 dB | typical | model, parameters simulated on the extracted core | stretch |
+| `input_noise` | at most 150 uV | 99.2 uV | 50.8 uV | slow_hot | estimate, extracted core | stretch |
+| `convert_typical` | at most 1.5 LSB | 0.45 LSB | 1.05 LSB | typical | transistors, extracted core | specification |
+| `model_gain` | at most 0.2 % | 0.173 % | 0.0274 % | slow_hot | model, parameters simulated on the extracted core | specification |
+| `stability_stage1` | at least 60 deg | 60.3 deg | 0.305 deg | slow_cold | transistors, extracted core | specification |
+| `stability_stage1_cm` | at least 45 deg | 96 deg | 51 deg | slow_hot | transistors, extracted core | specification |
+| `stability_stage2` | at least 60 deg | 74.2 deg | 14.2 deg | slow_cold | transistors, extracted core | specification |
+| `stability_stage2_cm` | at least 45 deg | 97.4 deg | 52.4 deg | slow_hot | transistors, extracted core | specification |
+| `bias_startup` | at most 10 us | 0 us | 10 us | typical ramp_us=1 | transistors, schematic | specification |
+| `logic_bench` | at most 0 | 0 | 0 | typical | RTL against the bit-exact model (Icarus) | specification |
+| `logic_estimates` | at least 1 | 1 | 0 | typical | RTL against the bit-exact model (Icarus) | specification |
+| `logic_reset` | at most 0 | 0 | 0 | typical | RTL against the bit-exact model (Icarus) | specification |
+| `flow_violations` | at most 0 | 0 | 0 | typical | routed calibration logic (OpenROAD) | specification |
+| `flow_setup_slack` | at least 0 ns | 210 ns | 210 ns | typical | routed calibration logic (OpenROAD) | specification |
+| `flow_hold_slack` | at least 0 ns | 0.0931 ns | 0.0931 ns | typical | routed calibration logic (OpenROAD) | specification |
+| `dither_step_toggle` | at most 0.05 % | 0.00338 % | 0.0466 % | slow_cold | transistors, extracted core | project |
+| `calibration_replay` | at most 0 | 0 | 0 | typical | transistors, extracted core | project |
+| `comparator_decision` | at most 3 ns | 2.74 ns | 0.26 ns | slow_hot | transistors, schematic | project |
+| `comparator_offset_inner` | at most 4 mV | 2.69 mV | 1.31 mV | fast_cold, sigma of 30 samples | transistors, schematic | project |
+| `comparator_decision_inner` | at most 3 ns | 2.76 ns | 0.236 ns | slow_hot | transistors, schematic | project |
+| `comparator_array_threshold` | at most 3 mV | 3.25 mV | -0.248 mV | slow_cold target=1 | transistors, schematic | project |
+| `comparator_array_taps` | at most 1 mV | 0.875 mV | 0.125 mV | fast_cold target=1 | transistors, schematic | project |
+| `comparator_array_hold_threshold` | at most 3 mV | 2.81 mV | 0.193 mV | slow_cold target=1 | transistors, extracted core | project |
+| `comparator_array_hold_taps` | at most 1 mV | 0.777 mV | 0.223 mV | fast_cold target=0 | transistors, extracted core | project |
+| `strobe_delay_min` | at least 10 ns | 10.9 ns | 0.913 ns | fast_cold | transistors, schematic | project |
+| `strobe_delay_max` | at most 25 ns | 23 ns | 1.98 ns | slow_hot | transistors, schematic | project |
+| `sampling_skew` | at most 0.5 ns | 0.398 ns | 0.102 ns | slow_cold | transistors, extracted core | project |
+<!-- end of rows -->
+
+### What the correction buys
+
+The model converts a coherent -1 dBFS sine near fs/8 and one at 0.45 fs with the capacitor arrays drawn from a fixed
+mismatch seed, the comparator thresholds at their measured systematic errors plus a fixed-seed draw of the measured
+offset sigma, the measured sampling skew, the OTA's offset and open-loop transfer, and the noise estimate. The gain
+estimate comes from one 2^22-conversion window of the fs/8 sine through the bit-exact calibration model, and it is
+compared with the gain of the units' path, which is what the correction needs.
+
+<!-- model: written by doc/plots.py from the run's model and bench logs; edit the script, not this table -->
+Model figures at each corner from the CI run of 2026-12-22 on commit 3315377.
+
+| Corner | SNDR fs/8, corrected | without correction | SNDR 0.45 fs, corrected | without correction | SFDR, corrected | Gain estimate error | Model gain against the gain deck |
+|---|---|---|---|---|---|---|---|
+| typical | 60.09 dB | 59.18 dB | 60.22 dB | 59.22 dB | 77.6 dB | -0.162% | 0.99240 against 0.99087 (+0.154%) |
+| slow_hot | 60.06 dB | 58.52 dB | 60.18 dB | 58.49 dB | 77.7 dB | -0.177% | 0.99066 against 0.98895 (+0.173%) |
+| slow_cold | 60.18 dB | 59.68 dB | 60.12 dB | 59.68 dB | 80.5 dB | -0.075% | 0.99459 against 0.99400 (+0.059%) |
+| fast_cold | 60.24 dB | 59.13 dB | 60.16 dB | 59.02 dB | 77.9 dB | -0.172% | 0.99204 against 0.99060 (+0.146%) |
+
+The model's own block simulations beside the full benches of the same run. The full benches' threshold errors are those of the outer and the inner comparator (targets 0 and 1).
+
+| Corner | Offset sigma (model) | `comparator_offset`, 30 samples | Threshold error outer, inner (model) | `comparator_array` | Skew (model) | `sampling_skew` | Open-loop gain | Settling tau | Noise estimate |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 1.69 mV | 2.96 mV | -0.50, +0.50 mV | 0.75, 0.25 mV | +0.15 ns | 0.15 ns | 65.5 dB | 11.0 ns | 83 uVrms |
+| slow_hot | 1.50 mV | 2.45 mV | -2.50, -0.50 mV | 1.75, 0.75 mV | +0.15 ns | 0.14 ns | 61.1 dB | 14.2 ns | 87 uVrms |
+| slow_cold | 1.34 mV | 2.01 mV | -2.50, -3.50 mV | 2.25, 3.25 mV | -0.46 ns | 0.40 ns | 71.0 dB | 19.1 ns | 69 uVrms |
+| fast_cold | 2.01 mV | 3.77 mV | +0.50, +0.50 mV | 0.75, 0.25 mV | +0.13 ns | 0.13 ns | 67.3 dB | 9.5 ns | 78 uVrms |
+<!-- end of model -->
+
+![Spectrum at the worst corner](datasheet_spectrum.png)
+
+![Gain estimate against conversions](datasheet_estimate.png)
+
+![Ramp errors before and after correction](datasheet_ramp.png)
+
+## Drawn core
+
+![Drawn stage-1 core](mdac1_core.png)
+
+The stage-1 core is 277.4 um by 190.1 um. Its 74 base cells of 120 fF sit in one common-centroid array with a ring of
+dummies, the OTA's input pair is interdigitated on one centroid, and its routing channel keeps the clocks off the CMFB
+and bias nets (`doc/notes/mdac1-core-layout.md`). `signoff/mdac1_core.toml` checks DRC, LVS and the settling row on its
+extraction.
+
+## Calibration logic in silicon
+
+The logic goes through the kit's stock OpenROAD flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell
+Liberty. In the CI run of RUNDATE on commit RUNID the routed design has 23,072 cells, 3,966 of them flip-flops, on
+406,168 um2 of cells in a core of 880,594 um2, no routing violation, and at least 210 ns of setup slack and 0.093 ns of
+hold slack (fast corner) with a 5% derate. Most of the flip-flops are the busy test's histogram: 98 values for each
+sign of r with counters of 19 bits.
+
+## How it was verified
+
+`.ci/run` on a clean clone runs the pytest cases and `signoff run` on `signoff/adc.toml` and
+`signoff/mdac1_core.toml`: every bench at the four corners, 30 mismatch samples for the comparator offset, the
+model at each corner, the logic bench, the flow, DRC, LVS and extraction of the drawn core, and five planted faults,
+each of which must make its row or check fail. The figures above come from the CI run of RUNDATE on commit
+RUNID, which took CIMINUTES minutes on 8 cores.
+
+Outside CI, `make -j8 crossings` runs each block's shortest bench at fast and hot at low supply and with the passives
+against the transistors (`doc/crossings.md`), and `make model-seeds` repeats the model's gain estimate over 100
+capacitor mismatch seeds at each corner. SEEDRESULT
+
+## Limitations
+
+- The inner stage-1 comparator's threshold error misses the project row of 3.0 mV at slow_cold in
+  `comparator_array` (3.25 mV). It lies well inside the stage's redundancy of +-15.6 mV.
+- At the crossing of fast and hot at low supply the stage-1 settling error is 0.253 mV on the extraction, against
+  0.24 mV at the four judged corners (`doc/crossings.md`).
+- The model's offset sigma from its own 16-comparator run is lower than the 30-sample figure of `comparator_offset`
+  (see the table above), so its redundancy margin is optimistic.
+- The model leaves out switch charge injection. What is left between the model's stage-1 gain and the gain deck's is
+  up to 0.173% (slow_hot), against the 0.2% of `model_gain`.
+- The calibration corrects the stage-1 gain only. Stage 2 is not calibrated, and the DAC has no mismatch shaping.
