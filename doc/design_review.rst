@@ -64,14 +64,16 @@ names the test or run that covers it, and says where that test is not built or n
      - The base cell is 120 fF (80 um2), every base cell its own instance, so the mismatch is drawn per cell.
      - ``gain_estimate`` at every corner in CI, with both arrays drawn from a fixed mismatch seed in the ``model`` bench,
        against the units' path. The 100-seed sweep is ``make model-seeds`` (``tools/model_seeds.py``), outside CI.
-       SEEDRESULT
+       ``make model-seeds`` on the model folders of the CI run of 2026-12-22 on commit 9b17e77, 100 seeds a corner:
+       no seed over 0.3% at any corner, largest 0.204% (slow_hot), sigma 0.071% to 0.074%, mean -0.017% to
+       -0.071%. Run.
    * - Incomplete settling is a gain loss that a model computing the gain from A and C does not see.
      - Serious
      - Tau at most 27 ns at the slow corners, and the model takes A from the OTA's open-loop transfer over the residue
        range.
      - ``mdac1_settling`` at every corner, and ``model_gain`` at every corner in CI. The model prints the settling loss
        that it leaves out (``settling_loss_pct``, from the loaded bandwidth). Met at every corner in the CI run of
-       RUNDATE on commit RUNID, 0.173% worst (slow_hot), with a settling loss below 1e-5% from a tau of 9.5 to
+       2026-12-22 on commit 9b17e77, 0.173% worst (slow_hot), with a settling loss below 1e-5% from a tau of 9.5 to
        19.1 ns.
    * - CI does not fit a 2-core machine with 15 minutes for each ``adc_ramp`` corner.
      - Serious
@@ -85,7 +87,7 @@ names the test or run that covers it, and says where that test is not built or n
      - The ``model`` bench at every corner in CI converts with the measured offset sigma, systematic threshold errors,
        skew and OTA offset, prints each stage's worst threshold error against its redundancy
        (``redundancy_margin_mv``) and counts residues that left the back end's range. The logic case ``thresholds``
-       uses the budget values (3 mV sigma and 3 mV systematic). In the CI run of RUNDATE on commit RUNID the
+       uses the budget values (3 mV sigma and 3 mV systematic). In the CI run of 2026-12-22 on commit 9b17e77 the
        smallest margin is 6.0 mV (slow_cold) and no residue left the back end's range at any corner.
    * - Switch charge injection shifts what the stage-2 and flash comparators see, by a code-dependent amount.
      - Open
@@ -101,7 +103,7 @@ names the test or run that covers it, and says where that test is not built or n
        correction RTL with the measured gain.
      - ``adc_ramp`` checks the r pattern, and replays its 12 conversions' d1, d2, d3 and r through the correction RTL in
        Icarus with the measured gain. Project row ``calibration_replay`` requires the RTL's codes to equal the bit-exact
-       model's at every corner. Met in the CI run of RUNDATE on commit RUNID (no code differs at any corner).
+       model's at every corner. Met in the CI run of 2026-12-22 on commit 9b17e77 (no code differs at any corner).
    * - The comparators' input devices drew their inversion charge from the nodes they read. Sixteen stage-2
        comparators pulled the stage-1 output common mode from 0.60 V to 0.35 V and the residue to about 40% of its
        value within 1 ns of their strobe, so the stage-2 count stayed within -1 to 1 and the first converter was 38 LSB
@@ -182,7 +184,7 @@ names the test or run that covers it, and says where that test is not built or n
      - The model takes the measured systematic errors, sigma and skew and prints each stage's worst threshold error
        against the redundancy.
      - The ``model`` bench's redundancy figure and its sine at 0.45 fs at every corner in CI: 6.0 mV of margin at
-       the worst corner (slow_cold) and at least 60.1 dB of SNDR at 0.45 fs in the CI run of RUNDATE on commit RUNID.
+       the worst corner (slow_cold) and at least 60.1 dB of SNDR at 0.45 fs in the CI run of 2026-12-22 on commit 9b17e77.
    * - Two devices of the bias cell were single 16 um fingers, while the kit's model does not scale a single finger
        with its width. Drawn as 4 um fingers, the core ran at 2.4 uA at slow_cold (the cell had leaned on the wide
        finger's extra current), under the 5 uA that ``bias_startup`` requires.
@@ -216,7 +218,7 @@ names the test or run that covers it, and says where that test is not built or n
      - Serious
      - The model bench's gain deck reads the dither plates' step as p2e falls, and the model scales the DAC and dither
        terms by it (``doc/notes/model-gain.md``).
-     - ``model_gain`` at every corner in CI, 0.059% to 0.173% in the CI run of RUNDATE on commit RUNID.
+     - ``model_gain`` at every corner in CI, 0.059% to 0.173% in the CI run of 2026-12-22 on commit 9b17e77.
    * - The model's own offset sigma, from 16 mismatched comparators with a binary search of 40 ns steps, reads 1.3 to
        2.0 mV where ``comparator_offset`` reads 2.0 to 3.8 mV with 30 samples at 2 MHz, so its redundancy margin is
        optimistic by up to three times the difference.
@@ -232,5 +234,5 @@ names the test or run that covers it, and says where that test is not built or n
      - Moderate
      - None yet. A histogram of fewer, wider bins or a heavy-hitter counter would shrink it, but must keep the rule
        exact enough for the parked and distinct cases.
-     - The ``flow`` bench in CI prints its wall time: FLOWWALL minutes in the CI run of RUNDATE on commit RUNID,
+     - The ``flow`` bench in CI prints its wall time: 38 minutes in the CI run of 2026-12-22 on commit 9b17e77,
        beside the other benches. Not mended.

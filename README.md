@@ -19,7 +19,7 @@ in the background. Stage 2 repeats the stage without dither, and a 4-bit flash e
 
 `doc/datasheet.md` is the user guide: ports, timing, the calibration's rules, every row of the specification with its
 limit, figure, margin, corner and source, the model's figures at each corner and the main curves. Its figures and this
-table come from the CI run of RUNDATE on commit RUNID (`.ci/run` on a clean clone), which ran `signoff run` on
+table come from the CI run of 2026-12-22 on commit 9b17e77 (`.ci/run` on a clean clone), which ran `signoff run` on
 `signoff/adc.toml` and `signoff/mdac1_core.toml`. Every bench that holds the stage-1 core simulates its extraction.
 
 | Row of the specification | Limit | Figure, worst corner | Source |
@@ -31,7 +31,7 @@ table come from the CI run of RUNDATE on commit RUNID (`.ci/run` on a clean clon
 | Gain-estimate error after 2^22 samples | at most 0.3% | 0.177% (slow_hot) | model |
 | Power at typical | at most 3.0 mW | 0.91 mW | transistors, extracted core |
 | Model gain against the extracted MDAC | at most 0.2% | 0.173% (slow_hot) | model and extracted core |
-| SFDR with correction (stretch) | at least 68 dB | 77.6 dB (typical) | model |
+| SFDR with correction (stretch) | at least 68 dB | 77.2 dB (slow_cold) | model |
 | Input-referred noise (stretch) | at most 150 uVrms | 99.2 uVrms (slow_hot) | estimate, extracted core |
 
 Every row of the specification is met, the stability, start-up, logic and flow rows included. One project row is
@@ -39,10 +39,10 @@ open: the inner stage-1 comparator's threshold error in `comparator_array` is 3.
 (`doc/notes/comparator-offset.md`). At the crossing of fast and hot at low supply the settling error is 0.253 mV
 (`doc/crossings.md`). Both stand in `signoff/pending`. The five planted faults are caught.
 
-The whole of `.ci/run` took CIMINUTES minutes on 8 cores. `adc_ramp` took ADCRAMPCPU s of CPU a corner by its own
-accounting against a budget of 4,000 s, and the `model` bench MODELCPU s against 300 s. The two array benches read
-300 to 770 s of analysis time a run, over the budget of 300 s (`doc/notes/comparator-array-cpu.md`), and the flow took
-FLOWWALL minutes on four threads beside them.
+The whole of `.ci/run` took 67 minutes on 8 cores. `adc_ramp` took 2,815 to 3,159 s of CPU a corner by its own
+accounting against a budget of 4,000 s, and the `model` bench 296 to 323 s against 300 s. The two array benches read
+284 to 789 s of analysis time a run, most of them over the budget of 300 s (`doc/notes/comparator-array-cpu.md`), and the flow took
+38 minutes on four threads beside them. The run is over its budget of 60 minutes (`doc/notes/ci-time.md`).
 
 ## Getting started
 
@@ -172,7 +172,7 @@ extraction, and the other cells their schematics.
 Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and the check or row it names
 must then fail, at one corner at least. Their first lines say that they are deliberate test bugs.
 
-| Fault | Patch | Must fail | Seen when planted (CI run of RUNDATE on commit RUNID) |
+| Fault | Patch | Must fail | Seen when planted (CI run of 2026-12-22 on commit 9b17e77) |
 |---|---|---|---|
 | Miller capacitors returned to the first-stage outputs, in the schematic and in the drawing alike, so the nulling resistors are bypassed | `ota_nulling_bypassed.patch` (rebuilds the layout) | `stability_stage1` | 53.0 deg at slow_cold against 60, missed at three corners (extracted core) |
 | Drain of the bias start-up device left unconnected | `bias_startup_open.patch` | `bias_startup` | the bias current stays out of its band (30 us printed) at typical, slow_cold and fast_cold; at slow_hot the core starts from leakage alone (schematic) |
@@ -188,7 +188,7 @@ extraction, which a change to `ip/ota.sp` alone does not reach.
 | Folder | Contents |
 |---|---|
 | `ip/` | One SPICE subcircuit a cell, and the level files `stage1`, `stage2`, `flash` and `adc` (written by `tools/levels.py`) |
-| `benches/` | ngspice decks, and the command benches `adc_ramp`, `model` (`converter_model.py`), `logic` and `flow` with their helpers |
+| `benches/` | ngspice decks, and the command benches `adc_ramp`, `model` (`converter_model.py`), `logic` and `flow`, and the modules they share |
 | `measure/` | Ramp fit, gain estimate, settling and spectrum code, tested by `tests/` |
 | `model/` | Converter model, its stage-1 parameters, the bit-exact calibration model and the logic cases |
 | `rtl/`, `tb/`, `flow/` | Calibration logic, its Icarus testbenches, and the OpenROAD flow script with its constraints |

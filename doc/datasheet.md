@@ -106,7 +106,7 @@ extracted core; the RTL in Icarus against its bit-exact model; and the routed lo
 from `.noise` and kT/C, because ngspice has no periodic noise analysis.
 
 <!-- rows: written by doc/plots.py from the run's spec/values.csv; edit the script, not this table -->
-Figures from the CI run of 2026-12-22 on commit 3315377. The figure is the worst over the corners (and samples or targets) that the row names, and the margin is its distance from the limit, negative where the row is missed.
+Figures from the CI run of 2026-12-22 on commit 9b17e77. The figure is the worst over the corners (and samples or targets) that the row names, and the margin is its distance from the limit, negative where the row is missed.
 
 | Row | Limit | Figure | Margin | Where | Source | Kind |
 |---|---|---|---|---|---|---|
@@ -116,10 +116,10 @@ Figures from the CI run of 2026-12-22 on commit 3315377. The figure is the worst
 | `sndr` | at least 57 dB | 60.1 dB | 3.06 dB | slow_hot | model, parameters simulated on the extracted core | specification |
 | `gain_estimate` | at most 0.3 % | 0.177 % | 0.123 % | slow_hot | model, parameters simulated on the extracted core | specification |
 | `power` | at most 3 mW | 0.914 mW | 2.09 mW | typical | transistors, extracted core | specification |
-| `sfdr` | at least 68 dB | 77.6 dB | 9.57 dB | typical | model, parameters simulated on the extracted core | stretch |
+| `sfdr` | at least 68 dB | 77.2 dB | 9.19 dB | slow_cold | model, parameters simulated on the extracted core | stretch |
 | `input_noise` | at most 150 uV | 99.2 uV | 50.8 uV | slow_hot | estimate, extracted core | stretch |
 | `convert_typical` | at most 1.5 LSB | 0.45 LSB | 1.05 LSB | typical | transistors, extracted core | specification |
-| `model_gain` | at most 0.2 % | 0.173 % | 0.0274 % | slow_hot | model, parameters simulated on the extracted core | specification |
+| `model_gain` | at most 0.2 % | 0.173 % | 0.0275 % | slow_hot | model, parameters simulated on the extracted core | specification |
 | `stability_stage1` | at least 60 deg | 60.3 deg | 0.305 deg | slow_cold | transistors, extracted core | specification |
 | `stability_stage1_cm` | at least 45 deg | 96 deg | 51 deg | slow_hot | transistors, extracted core | specification |
 | `stability_stage2` | at least 60 deg | 74.2 deg | 14.2 deg | slow_cold | transistors, extracted core | specification |
@@ -132,7 +132,7 @@ Figures from the CI run of 2026-12-22 on commit 3315377. The figure is the worst
 | `flow_setup_slack` | at least 0 ns | 210 ns | 210 ns | typical | routed calibration logic (OpenROAD) | specification |
 | `flow_hold_slack` | at least 0 ns | 0.0931 ns | 0.0931 ns | typical | routed calibration logic (OpenROAD) | specification |
 | `dither_step_toggle` | at most 0.05 % | 0.00338 % | 0.0466 % | slow_cold | transistors, extracted core | project |
-| `calibration_replay` | at most 0 | 0 | 0 | typical | transistors, extracted core | project |
+| `calibration_replay` | at most 0 | 0 | 0 | typical | RTL (Icarus) on the codes of the transistor converter, extracted core | project |
 | `comparator_decision` | at most 3 ns | 2.74 ns | 0.26 ns | slow_hot | transistors, schematic | project |
 | `comparator_offset_inner` | at most 4 mV | 2.69 mV | 1.31 mV | fast_cold, sigma of 30 samples | transistors, schematic | project |
 | `comparator_decision_inner` | at most 3 ns | 2.76 ns | 0.236 ns | slow_hot | transistors, schematic | project |
@@ -154,16 +154,16 @@ estimate comes from one 2^22-conversion window of the fs/8 sine through the bit-
 compared with the gain of the units' path, which is what the correction needs.
 
 <!-- model: written by doc/plots.py from the run's model and bench logs; edit the script, not this table -->
-Model figures at each corner from the CI run of 2026-12-22 on commit 3315377.
+Model figures at each corner from the CI run of 2026-12-22 on commit 9b17e77.
 
 | Corner | SNDR fs/8, corrected | without correction | SNDR 0.45 fs, corrected | without correction | SFDR, corrected | Gain estimate error | Model gain against the gain deck |
 |---|---|---|---|---|---|---|---|
-| typical | 60.09 dB | 59.18 dB | 60.22 dB | 59.22 dB | 77.6 dB | -0.162% | 0.99240 against 0.99087 (+0.154%) |
+| typical | 60.09 dB | 59.18 dB | 60.22 dB | 59.22 dB | 77.5 dB | -0.162% | 0.99240 against 0.99087 (+0.154%) |
 | slow_hot | 60.06 dB | 58.52 dB | 60.18 dB | 58.49 dB | 77.7 dB | -0.177% | 0.99066 against 0.98895 (+0.173%) |
-| slow_cold | 60.18 dB | 59.68 dB | 60.12 dB | 59.68 dB | 80.5 dB | -0.075% | 0.99459 against 0.99400 (+0.059%) |
+| slow_cold | 60.27 dB | 59.83 dB | 60.34 dB | 59.78 dB | 77.2 dB | -0.124% | 0.99459 against 0.99400 (+0.059%) |
 | fast_cold | 60.24 dB | 59.13 dB | 60.16 dB | 59.02 dB | 77.9 dB | -0.172% | 0.99204 against 0.99060 (+0.146%) |
 
-The model's own block simulations beside the full benches of the same run. The full benches' threshold errors are those of the outer and the inner comparator (targets 0 and 1).
+The model's own block simulations beside the full benches of the same run. The full benches print the size of the threshold error of the outer and the inner comparator (targets 0 and 1), the model its sign too.
 
 | Corner | Offset sigma (model) | `comparator_offset`, 30 samples | Threshold error outer, inner (model) | `comparator_array` | Skew (model) | `sampling_skew` | Open-loop gain | Settling tau | Noise estimate |
 |---|---|---|---|---|---|---|---|---|---|
@@ -188,10 +188,10 @@ dummies, the OTA's input pair is interdigitated on one centroid, and its routing
 and bias nets (`doc/notes/mdac1-core-layout.md`). `signoff/mdac1_core.toml` checks DRC, LVS and the settling row on its
 extraction.
 
-## Calibration logic in silicon
+## Calibration logic, routed
 
 The logic goes through the kit's stock OpenROAD flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell
-Liberty. In the CI run of RUNDATE on commit RUNID the routed design has 23,072 cells, 3,966 of them flip-flops, on
+Liberty. In the CI run of 2026-12-22 on commit 9b17e77 the routed design has 23,072 cells, 3,966 of them flip-flops, on
 406,168 um2 of cells in a core of 880,594 um2, no routing violation, and at least 210 ns of setup slack and 0.093 ns of
 hold slack (fast corner) with a 5% derate. Most of the flip-flops are the busy test's histogram: 98 values for each
 sign of r with counters of 19 bits.
@@ -201,12 +201,15 @@ sign of r with counters of 19 bits.
 `.ci/run` on a clean clone runs the pytest cases and `signoff run` on `signoff/adc.toml` and
 `signoff/mdac1_core.toml`: every bench at the four corners, 30 mismatch samples for the comparator offset, the
 model at each corner, the logic bench, the flow, DRC, LVS and extraction of the drawn core, and five planted faults,
-each of which must make its row or check fail. The figures above come from the CI run of RUNDATE on commit
-RUNID, which took CIMINUTES minutes on 8 cores.
+each of which must make its row or check fail. The figures above come from the CI run of 2026-12-22 on commit
+9b17e77, which took 67 minutes on 8 cores.
 
 Outside CI, `make -j8 crossings` runs each block's shortest bench at fast and hot at low supply and with the passives
 against the transistors (`doc/crossings.md`), and `make model-seeds` repeats the model's gain estimate over 100
-capacitor mismatch seeds at each corner. SEEDRESULT
+capacitor mismatch seeds at each corner. `make model-seeds` on the model folders of the CI run of 2026-12-22 on commit 9b17e77
+drew 100 seeds a corner: no seed's gain-estimate error exceeded 0.3% at any corner, the largest was 0.204% (slow_hot),
+and the sigma was 0.071% to 0.074% with means from -0.017% to -0.071%. Only the capacitor draw changes with the seed,
+while the comparator draws, the OTA offset and the other parameters stay as in the run.
 
 ## Limitations
 

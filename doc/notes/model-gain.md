@@ -10,4 +10,4 @@ The model took the dither plates to swing by exactly the ideal reference, while 
 
 ## Fix
 
-The model bench's gain deck also reads the dither plates' differential step as p2e falls, and the model scales both the DAC and the dither terms of the residue by that step over its ideal value (`reference_scale`). The model then reads 0.99240 against the measured 0.99087 at typical, 0.15% high. In the signoff runs of the model bench before the CI run the difference was 0.154% at typical, 0.173% at slow_hot, 0.059% at slow_cold and 0.146% at fast_cold. What is left is not run down. The charge that the dither switches inject differs between the PMOS path to vrefp and the NMOS path to vrefn, and it moves with r, so it is a candidate; the model carries no switch charge.
+The model bench's gain deck also reads the dither plates' differential step as p2e falls, and the model scales both the DAC and the dither terms of the residue by that step over its ideal value (`reference_scale`). The model then reads 0.99240 against the measured 0.99087 at typical, 0.15% high. In the CI run of 2026-12-22 on commit 9b17e77 the difference was 0.154% at typical, 0.173% at slow_hot, 0.059% at slow_cold and 0.146% at fast_cold. What is left is not run down. The charge that the dither switches inject differs between the PMOS path to vrefp and the NMOS path to vrefn, and it moves with r, so it is a candidate; the model carries no switch charge.

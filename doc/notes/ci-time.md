@@ -1,0 +1,24 @@
+# CI time with the model, the logic and the flow
+
+## Failure
+
+The clean-clone CI run of commit 9b17e77 took 67 minutes on 8 cores against the budget of 60 minutes. `signoff run`
+on `signoff/adc.toml` spent 3,638 s on its rows and 430 s on its five faults. The run of commit 3315377, with the same
+benches and `signoff/mdac1_core.toml` run after `signoff/adc.toml`, reached 65 minutes before its faults had ended.
+
+## Cause
+
+The benches added with the model and the calibration logic take about 9,000 s of CPU beside the 31,000 s of
+ngspice analysis of the earlier benches: the `model` bench 296 to 323 s a corner, its planted fault as much again, the
+`logic` bench and its fault about 130 s each, and the OpenROAD flow 4,087 s on four threads. Among the other benches the
+flow ran for 38 minutes, 18 minutes of it in detailed routing, where alone it takes 18 minutes in all. Its size comes
+from the busy test's histogram: 3,966 flip-flops and 23,072 cells. The model's CPU time is over its own budget of
+300 s under the load of CI, and 248 to 285 s with the machine otherwise idle.
+
+## Fix
+
+`make check` now runs the two configurations at the same time, which took the drawn core's run (about 4 minutes)
+off the end. A denser floorplan (55% utilisation, 0.68 placement density) was tried for the flow and stopped after
+12 minutes of detailed routing beside the model benches, with no gain in sight, so the flow keeps 40% and 0.55. Not
+mended: the histogram could be made smaller. Moving the flow out of CI into a make target is not an option,
+because the specification asks for the flow in CI.
