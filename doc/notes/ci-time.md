@@ -22,3 +22,9 @@ off the end. A denser floorplan (55% utilisation, 0.68 placement density) was tr
 12 minutes of detailed routing beside the model benches, with no gain in sight, so the flow keeps 40% and 0.55. Not
 mended: the histogram could be made smaller. Moving the flow out of CI into a make target is not an option,
 because the specification asks for the flow in CI.
+
+## Attempts on the model's CPU time
+
+1. First whole run of the model bench at typical (before any CI run): 317 s, of which 209 s was the two-conversion gain deck, 50 s the offset deck of 24 comparators and 38 s the threshold deck of five conversions.
+2. Sixteen comparators in the offset deck and four conversions in the threshold deck (resolution 0.5 mV in place of 0.25 mV): 248 to 285 s a corner on an otherwise quiet machine.
+3. The same code in the CI runs of commits 3315377 and 9b17e77: 291 to 323 s and 296 to 323 s a corner, because every deck takes longer on a loaded machine. A shorter supply ramp in the gain deck would take most of the rest, but a 0.5 us ramp is already the shortest that starts at slow_cold (`doc/notes/adc-ramp-supply-ramp.md`), so it was not tried. Not met.
