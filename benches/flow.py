@@ -11,9 +11,9 @@ import sys
 import time
 from pathlib import Path
 
-THREADS = 4
+THREADS = 2
 CORNERS = ("slow", "fast")
-REPORTED = ("setup_slack_ns", "hold_slack_ns", "cell_count", "register_count")
+REPORTED = ("setup_slack_ns", "hold_slack_ns", "cell_count", "register_count", "flipflop_count")
 
 
 def fail(reason):
@@ -129,6 +129,7 @@ def main():
         print(f"hold_slack_{corner}_ns = {timing[corner]['hold_slack_ns']:.4f}")
     print(f"cell_count = {timing['slow']['cell_count']:.0f}")
     print(f"register_count = {timing['slow']['register_count']:.0f}")
+    print(f"flipflops = {timing['slow']['flipflop_count']:.0f}")
     print(f"cell_area_um2 = {cell_area:.1f}")
     print(f"core_area_um2 = {core_area:.1f}")
     print(f"die_area_um2 = {die_area:.1f}")

@@ -13,12 +13,9 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 export ABC_AREA = 1
 
-# Let an array of up to 64 kbit through synthesis as flip-flops. The stock limit of 4 kbit stops the run.
-export SYNTH_MEMORY_MAX_BITS = 65536
-
 # Floorplan and placement
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.55
+export CORE_UTILIZATION = 50
+export PLACE_DENSITY = 0.65
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl

@@ -42,6 +42,7 @@ foreach inst [[ord::get_db_block] getInsts] {
   }
 }
 set registers [llength [all_registers -cells]]
+set flipflops [llength [all_registers -cells -edge_triggered]]
 
 set report [open $::env(FLOW_REPORT) w]
 puts $report "corner $::env(FLOW_CORNER)"
@@ -49,5 +50,6 @@ puts $report "setup_slack_ns $setup"
 puts $report "hold_slack_ns $hold"
 puts $report "cell_count $cells"
 puts $report "register_count $registers"
+puts $report "flipflop_count $flipflops"
 close $report
 puts "$::env(FLOW_CORNER): setup slack $setup ns, hold slack $hold ns"

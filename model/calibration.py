@@ -34,6 +34,7 @@ DISTINCT = 16
 BIN_EDGE = 97
 BINS = 98
 SHARE_BITS = 4
+SLOTS = 3
 
 
 @dataclasses.dataclass
@@ -114,20 +115,65 @@ def in_range(codes):
     return (codes >= 0) & (codes <= CODE_MAX)
 
 
-def busy(twice_b, dither, window_bits):
-    """Busy test of one window: 16 distinct dither-free codes for each sign, none over 1/8.
+def crowded(values, share, slots=SLOTS):
+    """Whether the slot counts of one sign's dither-free values ever pass share.
 
-    The dither-free code 2B + 32 r is clamped to +-97 half LSBs, and a value's share is
-    taken against 1/8 of the 2^(window_bits - 1) conversions expected for each sign.
+    The logic keeps slots (value, count) for each sign. A value in a live slot adds one to its
+    count; any other value takes the lowest free slot with a count of 1, and when none is free
+    every count drops by 1 and the conversion is dropped. A count is never above its value's own
+    conversions, and falls short of them by at most the number of drops.
     """
-    free = twice_b + 32 * (2 * dither - 1)
+    values = np.asarray(values, np.int64)
+    if values.size == 0:
+        return False
+
+    # walk runs of one value; a key is a count plus the drops so far, live while above them
+    edges = np.flatnonzero(np.diff(values)) + 1
+    starts = np.concatenate([[0], edges])
+    lengths = np.diff(np.concatenate([starts, [values.size]])).tolist()
+    tags = [-1] * slots
+    keys = [0] * slots
+    drops = 0
+    for value, length in zip(values[starts].tolist(), lengths):
+        if value in tags:
+            index = tags.index(value)
+            count = keys[index] - drops
+            if count > 0:
+                if count + length > share:
+                    return True
+                keys[index] += length
+                continue
+        lowest = min(keys)
+        if lowest > drops:
+            if length <= lowest - drops:
+                drops += length
+                continue
+            length -= lowest - drops
+            drops = lowest
+        index = next(i for i in range(slots) if keys[i] <= drops)
+        if length > share:
+            return True
+        tags[index] = value
+        keys[index] = drops + length
+    return False
+
+
+def busy(twice_b, dither, window_bits):
+    """Busy test of one window: 16 distinct dither-free codes for each sign, and no slot count over 1/8.
+
+    The dither-free code 2B + 32 r is clamped to +-97 half LSBs, and a slot's count is taken
+    against 1/8 of the 2^(window_bits - 1) conversions expected for each sign.
+    """
+    free = np.asarray(twice_b, np.int64) + 32 * (2 * np.asarray(dither, np.int64) - 1)
     bins = np.clip((free + BIN_EDGE) // 2, 0, BINS - 1)
     share = 1 << (window_bits - SHARE_BITS)
-    for sign in (0, 1):
-        histogram = np.bincount(bins[dither == sign], minlength=BINS)
-        if np.count_nonzero(histogram) < DISTINCT or histogram.max() > share:
-            return False
-    return True
+    signs = [bins[np.asarray(dither) == sign] for sign in (0, 1)]
+    histograms = [np.bincount(values, minlength=BINS) for values in signs]
+    if any(np.count_nonzero(histogram) < DISTINCT for histogram in histograms):
+        return False
+
+    # A count never exceeds its value's conversions, so only a sign with a value over the share needs the walk.
+    return not any(histogram.max() > share and crowded(values, share) for values, histogram in zip(signs, histograms))
 
 
 def estimate(twice_b, dither, window_bits):

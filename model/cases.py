@@ -71,12 +71,14 @@ def parked(level, busy_start, busy_count, busy_signal):
     return result
 
 
-def crowded_value(length, crowds, value=0.5, seed=calibration.SEED):
+def crowded_value(length, crowds, value=0.5, seed=calibration.SEED, spread=True, partners=None):
     """Sixty-four half-LSB levels in turn, except that in window w the level value is taken by
     exactly crowds[w] conversions with r = +1 and by none with r = -1.
 
-    With ideal stages a level at the middle of an LSB keeps its dither-free code for both signs,
-    so the busy test sees exactly those counts.
+    A spread crowd takes every fourth conversion with r = +1. Otherwise it takes the first
+    crowds[w] of them, and with partners[w] levels it takes every other one while the conversions
+    between them go to those partners in turn. With ideal stages a level at the middle of an LSB
+    keeps its dither-free code for both signs, so the busy test sees exactly those counts.
     """
     total = length * (len(crowds) + 1)
     signs = calibration.prbs(seed, total)
@@ -84,12 +86,21 @@ def crowded_value(length, crowds, value=0.5, seed=calibration.SEED):
     levels = others[np.arange(total) % len(others)]
     for window, crowd in enumerate(crowds):
         indices = np.arange(window * length, (window + 1) * length)
-        chosen = indices[signs[indices] == 1][::4][:crowd]
+        positive = indices[signs[indices] == 1]
+        if spread:
+            chosen = positive[::4][:crowd]
+        elif partners:
+            chosen = positive[0:2 * crowd:2][:crowd]
+        else:
+            chosen = positive[:crowd]
         if len(chosen) < crowd:
             raise ValueError(f"window {window} has too few conversions with r = +1")
         rest = np.setdiff1d(indices, chosen)
         levels[chosen] = value
         levels[rest] = others[np.arange(len(rest)) % len(others)]
+        if partners and not spread:
+            between = positive[1:2 * crowd:2]
+            levels[between] = others[np.arange(len(between)) % partners[window]]
     return lambda n: levels[np.asarray(n, np.int64)] * LSB
 
 
@@ -152,8 +163,13 @@ def cases():
         Case("parked", spliced((PARKED, ramp(PARKED)),
                                (PARKED, parked(0.5 * LSB, PARKED // 2, 2000, ramp(2000)))),
              2 * PARKED + 2048, 16, converter.Stages(noise1=NOISE), (True, False), seed=14),
-        Case("share_edge", crowded_value(SHORT, (SHORT >> 4, (SHORT >> 4) + 1)), 2 * SHORT + 2048, 14,
+        Case("share_edge", crowded_value(SHORT, (SHORT >> 4, (SHORT >> 4) + 1), spread=False), 2 * SHORT + 2048, 14,
              converter.Stages(), (True, False), seed=22),
+        Case("share_spread", crowded_value(SHORT, (SHORT >> 4, (SHORT >> 4) + 1)), 2 * SHORT + 2048, 14,
+             converter.Stages(), (True, True), seed=24),
+        Case("slots_edge", crowded_value(SHORT, ((SHORT >> 4) + 1, (SHORT >> 4) + 1), spread=False,
+                                         partners=(calibration.SLOTS, calibration.SLOTS - 1)),
+             2 * SHORT + 2048, 14, converter.Stages(), (True, False), seed=25),
         Case("distinct_edge", few_levels(SHORT, (16, 15)), 2 * SHORT + 2048, 14, converter.Stages(),
              (True, False), seed=23),
         Case("clamp", spliced((32, constant(0.50)), (32, constant(0.52)), (32, constant(-0.51)),

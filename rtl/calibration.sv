@@ -18,9 +18,8 @@ module calibration #(
     output logic        gain_valid
 );
 
-  logic [15:0] d1_q, d2_q;
-  logic [14:0] d3_q;
-  logic [4:0]  n1_q, n2_q;
+  logic [4:0]  ones1, ones2, n1_q, n2_q;
+  logic [3:0]  ones3;
   logic        r_launched, r_q;
   logic [2:0]  filled;
 
@@ -39,27 +38,27 @@ module calibration #(
       .r    (dither)
   );
 
-  // take d2 on the falling edge, half a cycle after it settles
+  // count d2 on the falling edge, half a cycle after it settles
   always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) d2_q <= '0;
-    else d2_q <= d2;
+    if (!rst_n) ones2 <= '0;
+    else ones2 <= 5'($countones(d2));
   end
 
-  // capture and align one conversion: d1 one edge after its r, d3 two
+  // count and align one conversion: d1 one edge after its r, d3 two
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      d1_q       <= '0;
-      d3_q       <= '0;
+      ones1      <= '0;
+      ones3      <= '0;
       n1_q       <= '0;
       n2_q       <= '0;
       r_launched <= 1'b0;
       r_q        <= 1'b0;
       filled     <= '0;
     end else begin
-      d1_q       <= d1;
-      d3_q       <= d3;
-      n1_q       <= 5'($countones(d1_q));
-      n2_q       <= 5'($countones(d2_q));
+      ones1      <= 5'($countones(d1));
+      ones3      <= 4'($countones(d3));
+      n1_q       <= ones1;
+      n2_q       <= ones2;
       r_launched <= dither;
       r_q        <= r_launched;
       filled     <= {filled[1:0], 1'b1};
@@ -67,7 +66,7 @@ module calibration #(
   end
 
   // decode the back end, 2B = 16 k2 + 2 f - 15
-  assign twice_b = 9'sd16 * (signed'(9'(n2_q)) - 9'sd8) + 9'sd2 * signed'(9'($countones(d3_q))) - 9'sd15;
+  assign twice_b = 9'sd16 * (signed'(9'(n2_q)) - 9'sd8) + 9'sd2 * signed'(9'(ones3)) - 9'sd15;
 
   // correct in quarter LSBs plus 2048, where 256 n1 stands for 4 (64 k1 + 512)
   assign product   = 30'(twice_b) * 30'(signed'({1'b0, inverse}));

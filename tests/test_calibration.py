@@ -130,6 +130,62 @@ def test_busy_share_edge():
         assert calibration.busy(twice_b, dither, 14) is accepted
 
 
+def test_busy_share_spread():
+    # the same crowds as share_edge, spread over the window, lose counts to the drops
+    case = named("share_spread")
+    for number in (0, 1):
+        twice_b, dither, _ = window(case, number)
+        assert largest_share(twice_b, dither) == (1 << 10) + number
+        assert calibration.busy(twice_b, dither, 14)
+
+
+def test_busy_slots_edge():
+    # 1025 alternate conversions with r = +1 on one value, partnered by 3 levels and then by 2
+    case = named("slots_edge")
+    for number, accepted in enumerate((True, False)):
+        twice_b, dither, _ = window(case, number)
+        assert largest_share(twice_b, dither) > 1 << 10
+        assert calibration.busy(twice_b, dither, 14) is accepted
+
+
+def walk(values, share):
+    """The slot counters one conversion at a time, as the RTL steps them."""
+    tags = [0] * calibration.SLOTS
+    tallies = [0] * calibration.SLOTS
+    for value in values:
+        hits = [i for i in range(calibration.SLOTS) if tallies[i] and tags[i] == value]
+        spares = [i for i in range(calibration.SLOTS) if not tallies[i]]
+        if hits:
+            if tallies[hits[0]] == share:
+                return True
+            tallies[hits[0]] += 1
+        elif spares:
+            tags[spares[0]], tallies[spares[0]] = value, 1
+        else:
+            tallies = [tally - 1 for tally in tallies]
+    return False
+
+
+def test_crowded_matches_walk():
+    rng = np.random.default_rng(7)
+    flagged = 0
+    for _ in range(2000):
+        levels = int(rng.integers(2, 12))
+        values = rng.choice(levels, size=int(rng.integers(1, 300)), p=rng.dirichlet(np.full(levels, 0.5)))
+        if rng.random() < 0.5:
+            values = np.repeat(values, rng.integers(1, 6, size=values.size))
+        share = int(rng.integers(1, 60))
+        verdict = calibration.crowded(values, share)
+        assert verdict == walk(values, share)
+
+        # a count never exceeds its value's conversions
+        if verdict:
+            assert np.bincount(values).max() > share
+        flagged += verdict
+    print(f"crowded: {flagged} of 2000 random streams flagged")
+    assert 200 < flagged < 1800
+
+
 def test_busy_distinct_edge():
     case = named("distinct_edge")
     for number, accepted in enumerate((True, False)):

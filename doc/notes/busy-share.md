@@ -11,3 +11,6 @@ A sine spends most of its time near its peaks, so the value that its peak lands 
 ## Fix
 
 The share limit is 1/8 of the 2^21 conversions expected for each sign (`SHARE` in `rtl/correlator.sv`, `SHARE_BITS` in `model/calibration.py`), so sines down to about -30 dBFS are accepted. An input parked on one value for all but a short burst still puts nearly every conversion on one or two values and is rejected. The 16-value test now decides on its own for inputs of 8 to 15 values, which the logic case `distinct_edge` covers (16 levels accepted, 15 rejected). Each counter is 19 bits wide instead of 17, 392 flip-flops more.
+
+The histogram has since been replaced by a bitmap and three value counters for each sign with the same share limit,
+which keep these verdicts (`doc/notes/busy-test-size.md`).
