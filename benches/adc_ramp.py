@@ -2,7 +2,6 @@
 """Whole converter on transistors: stage-1 gain, then 12 corrected conversions."""
 
 import concurrent.futures
-import os
 import pathlib
 import re
 import subprocess
@@ -10,6 +9,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
+import ngspice_run  # noqa: E402
 from measure import gain, rampfit  # noqa: E402
 from model import calibration  # noqa: E402
 
@@ -66,14 +66,7 @@ SUPPLIES = {"vsup": "vdd", "vrp": "vrefp_src", "vrn": "vrefn_src", "vcms": "vcm_
 
 
 def environment():
-    names = ["HEADER", "NETLIST", "DIR", "VDD", "VCM", "VREFP", "VREFN", "CORNER"]
-    missing = [name for name in names if not os.environ.get(f"SIGNOFF_{name}")]
-    if missing:
-        sys.exit(f"adc_ramp: missing SIGNOFF_{', SIGNOFF_'.join(missing)}; run it through signoff")
-    found = {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in names}
-    for name in ("vdd", "vcm", "vrefp", "vrefn"):
-        found[name] = float(found[name])
-    return found
+    return ngspice_run.environment("adc_ramp", ["HEADER", "NETLIST", "DIR", "VDD", "VCM", "VREFP", "VREFN", "CORNER"])
 
 
 def clock_edge(cycle):
@@ -311,27 +304,10 @@ def build_logic(deck, folder):
         sys.exit(f"adc_ramp: iverilog failed for deck {deck}: {done.stderr.strip()}")
 
 
-def simulate(deck_text, name, folder):
-    """Runs one deck in its own ngspice process and returns its log and CPU seconds."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
-    log = folder / f"{name}.log"
-    print(f"adc_ramp: running {name} deck", flush=True)
-    with open(log, "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-        RUNNING[name] = process
-        _, status, usage = os.wait4(process.pid, 0)
-        RUNNING.pop(name, None)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
-    print(f"adc_ramp: {name} deck finished, exit {process.returncode}, {cpu:.1f} s of CPU", flush=True)
-    return process.returncode, log.read_text(errors="replace"), cpu
-
-
 def parse(name, returncode, text):
-    failed = re.findall(r"(?m)^.*(?:failed|Error|error:|Timestep too small|aborted).*$", text)
-    if returncode != 0 or failed:
-        return None, f"adc_ramp: ngspice failed in {name}: {(failed or ['exit ' + str(returncode)])[0]}"
+    error = ngspice_run.failure("adc_ramp", name, returncode, text)
+    if error:
+        return None, error
     values = {}
     for key, number in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)", text):
         values[key.lower()] = float(number)
@@ -342,7 +318,8 @@ def run_all(decks, folder):
     """Runs every deck concurrently, stops them all once one fails, and then exits."""
     results, stopped = {}, False
     with concurrent.futures.ThreadPoolExecutor(max_workers=CONCURRENT) as pool:
-        futures = {pool.submit(simulate, text, name, folder): name for name, text in decks.items()}
+        futures = {pool.submit(ngspice_run.simulate, "adc_ramp", text, name, folder, RUNNING): name
+                   for name, text in decks.items()}
         for future in concurrent.futures.as_completed(futures):
             name = futures[future]
             results[name] = future.result()

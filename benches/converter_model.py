@@ -27,6 +27,7 @@ SINE_LEVEL_DBFS = -1.0
 SINE_RECORD = 8192
 SINE_FRACTIONS = {"fs8": 1 / 8, "045fs": 0.45}
 ESTIMATE_LOG2 = 22
+SINE_AMPLITUDE = converter.VREF * 10 ** (SINE_LEVEL_DBFS / 20)
 # The stage-1 thresholds may move this far before a residue leaves the back end's range:
 # 8 (31.25 mV + e) + Vref / 4 = Vref.
 REDUNDANCY1 = (converter.VREF - converter.VREF / 4) / 8 - converter.VREF / 16
@@ -108,11 +109,10 @@ def corrected_codes(counts, bits, gain):
 def spectra(stages, gain, skew, rng_seed, folder):
     """SNDR and SFDR with and without correction for each test sine; the codes go to spectrum_NAME.csv."""
     figures = {}
-    amplitude = converter.VREF * 10 ** (SINE_LEVEL_DBFS / 20)
     for name, fraction in SINE_FRACTIONS.items():
         cycles = spectrum.coherent_cycles(SINE_RECORD, fraction)
-        inputs = sine(SINE_RECORD, cycles, amplitude)
-        comparator_inputs = sine(SINE_RECORD, cycles, amplitude, delay=skew)
+        inputs = sine(SINE_RECORD, cycles, SINE_AMPLITUDE)
+        comparator_inputs = sine(SINE_RECORD, cycles, SINE_AMPLITUDE, delay=skew)
         bits = dither_bits(SINE_RECORD, skip=1 << ESTIMATE_LOG2)
         counts = converter.convert(inputs, 2 * bits - 1, stages, np.random.default_rng(rng_seed), comparator_inputs)
         figures[f"residues_outside_{name}"] = clipped(counts)
@@ -146,10 +146,9 @@ def sine_estimate(stages, skew):
     """Estimate register after one 2^22-conversion window of the -1 dBFS sine near fs/8, with its record."""
     count = 1 << ESTIMATE_LOG2
     cycles = spectrum.coherent_cycles(count, 1 / 8)
-    amplitude = converter.VREF * 10 ** (SINE_LEVEL_DBFS / 20)
     bits = dither_bits(count)
-    counts = converter.convert(sine(count, cycles, amplitude), 2 * bits - 1, stages,
-                               np.random.default_rng(NOISE_SEED), sine(count, cycles, amplitude, delay=skew))
+    counts = converter.convert(sine(count, cycles, SINE_AMPLITUDE), 2 * bits - 1, stages,
+                               np.random.default_rng(NOISE_SEED), sine(count, cycles, SINE_AMPLITUDE, delay=skew))
     windows = calibration.calibrate(counts, bits).windows
     if len(windows) != 1:
         sys.exit(f"{BENCH}: the sine's record closed {len(windows)} windows instead of one: {windows}")
@@ -224,8 +223,8 @@ def main():
     figures = spectra(stages, register, skew, NOISE_SEED + 1, folder)
 
     # worst threshold error of each stage against its redundancy
-    amplitude = converter.VREF * 10 ** (SINE_LEVEL_DBFS / 20)
-    slope = 2 * math.pi * SINE_FRACTIONS["045fs"] * converter.SAMPLE_RATE * amplitude
+    # The skew is taken on a full-scale sine at 0.45 fs, the steepest input the converter takes.
+    slope = 2 * math.pi * SINE_FRACTIONS["045fs"] * converter.SAMPLE_RATE * converter.VREF
     worst = max(abs(outer), abs(inner)) + 3 * sigma
     stage1_worst = worst + abs(skew) * slope + abs(stages.offset1) / 8
 

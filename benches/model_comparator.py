@@ -2,7 +2,6 @@
 
 import concurrent.futures
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -10,6 +9,7 @@ import numpy as np
 BENCHES = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES))
 
+import model_stage1  # noqa: E402
 import ngspice_run  # noqa: E402
 
 BENCH = "model"
@@ -17,11 +17,12 @@ CONCURRENT = 2
 UNITS = 16
 TAPS = 32
 
-# offset deck: comparators with their own taps and drives, one comparison every 40 ns
-# Six comparisons from a 12 mV step reach 23.6 mV either side and end within 0.375 mV. Sixteen
-# comparators keep the model within its CPU budget. Over four seeds at typical they gave a sigma
-# from 1.55 to 2.84 mV, so one seed's figure is uncertain by about a third.
-OFFSET_COMPARATORS = 16
+# offset deck: comparators with their own taps, drives and bias cells, one comparison every 40 ns
+# Six comparisons from a 12 mV step reach 23.6 mV either side and end within 0.375 mV. Each
+# comparator is one sample as the comparator_offset bench draws it (30 of them), bias cell
+# included, because the bias cell's mismatch moves vcmi and with it the kick offset. With one
+# shared bias cell, 16 comparators gave 2.0 mV at fast_cold against 3.7 mV there.
+OFFSET_COMPARATORS = 30
 OFFSET_SEED = 11
 OFFSET_PERIOD = 40e-9
 OFFSET_COMPARISONS = 6
@@ -79,22 +80,6 @@ def search_step(first, period, window):
     return first * np.log(2) / (period * (1 - 2 ** (-width / period)))
 
 
-def mismatch_header(env, folder, seed=OFFSET_SEED):
-    """Copy of the corner header with the kit's mismatch sections and a fixed seed."""
-    text = pathlib.Path(env["header"]).read_text()
-    text = re.sub(r"(?m)^(\.lib\s+\S+/corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+[a-z]+_[a-z]+)\s*$",
-                  r"\1_mismatch", text)
-    for kind in ("MOSlv", "CAP"):
-        if not re.search(rf"(?m)^\.lib\s+\S+/corner{kind}\.lib\s+\w+_mismatch$", text):
-            fail(f"the corner header has no corner{kind}.lib section to draw mismatch from")
-    text, seeded = re.subn(r"\bseed=\d+", f"seed={seed}", text)
-    if not seeded:
-        text += f"\n.option seed={seed}\n"
-    path = pathlib.Path(folder) / "comparator_mismatch_header.spice"
-    path.write_text(text)
-    return path
-
-
 def offset_deck(env, header, count=OFFSET_COMPARATORS):
     vdd, period = env["vdd"], OFFSET_PERIOD
     stop = OFFSET_COMPARISONS * period
@@ -120,7 +105,8 @@ def offset_deck(env, header, count=OFFSET_COMPARATORS):
             resistor(f"rinn{k}", f"driven{k}", f"inn{k}", 100),
             f"xloadp{k} inp{k} 0 cap_cmim w=36.5u l=36.5u",
             f"xloadn{k} inn{k} 0 cap_cmim w=36.5u l=36.5u",
-            f"xcmp{k} inp{k} inn{k} high{k} low{k} vcmi track trackb sample settle settleb strobeb "
+            f"xbias{k} vdd vdd vcmi{k} vdd 0 bias",
+            f"xcmp{k} inp{k} inn{k} high{k} low{k} vcmi{k} track trackb sample settle settleb strobeb "
             f"q{k} qb{k} vdd 0 comparator",
             f"xloadq{k} q{k} 0 cparasitic c=8f",
             f"xloadqb{k} qb{k} 0 cparasitic c=8f",
@@ -131,9 +117,8 @@ def offset_deck(env, header, count=OFFSET_COMPARATORS):
 .include {env['netlist']}
 .option klu
 
-* supply and top-plate bias, the bias cell's OTA sinks on the supply
+* supply, each bias cell's OTA sinks on it
 vsupply vdd 0 {vdd}
-xbias vdd vdd vcmi vdd 0 bias
 
 * tap levels, each comparator behind its own 50 ohm and 2 pF
 vtaphigh taphigh 0 {tap_level(env, high):.6f}
@@ -379,7 +364,7 @@ def lag_figures(path):
 
 def measure(env, folder):
     folder = pathlib.Path(folder)
-    header = mismatch_header(env, folder)
+    header = model_stage1.mismatch_header(env["header"], folder, OFFSET_SEED, "comparator_mismatch_header.spice")
     decks = {
         "comparator_offset": offset_deck(env, header),
         "comparator_threshold": threshold_deck(env),

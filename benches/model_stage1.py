@@ -22,17 +22,17 @@ GAIN_BITS = (0, 1, 0)
 PLATE = ("plate", "v(xstage1.bpd)-v(xstage1.bnd)")
 
 
-def mismatch_header(header_path, folder, seed=MISMATCH_SEED):
+def mismatch_header(header_path, folder, seed=MISMATCH_SEED, name="header_mismatch.spice"):
     """Copy of the corner header with the kit's mismatch sections and a fixed seed."""
     text = pathlib.Path(header_path).read_text()
-    text, mos = re.subn(r"(cornerMOSlv\.lib\s+mos_\w\w)\b", r"\1_mismatch", text)
-    text, cap = re.subn(r"(cornerCAP\.lib\s+cap_\w+?)(\s|$)", r"\1_mismatch\2", text)
-    if mos != 1 or cap != 1:
-        sys.exit(f"{BENCH}: the corner header has no single MOS and capacitor section to draw mismatch from")
-    text, seeded = re.subn(r"seed=\d+", f"seed={seed}", text)
+    text = re.sub(r"(?m)^(\.lib\s+\S+/corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+[a-z]+_[a-z]+)\s*$", r"\1_mismatch", text)
+    for kind in ("MOSlv", "CAP"):
+        if not re.search(rf"(?m)^\.lib\s+\S+/corner{kind}\.lib\s+\w+_mismatch$", text):
+            sys.exit(f"{BENCH}: the corner header has no corner{kind}.lib section to draw mismatch from")
+    text, seeded = re.subn(r"\bseed=\d+", f"seed={seed}", text)
     if not seeded:
         text += f"\n.option seed={seed}\n"
-    path = pathlib.Path(folder) / "header_mismatch.spice"
+    path = pathlib.Path(folder) / name
     path.write_text(text)
     return str(path)
 

@@ -22,8 +22,11 @@ def environment(bench, names=("HEADER", "NETLIST", "DIR", "VDD", "VCM", "VREFP",
     return found
 
 
-def simulate(bench, deck_text, name, folder):
-    """Runs one deck in its own ngspice process and returns its exit code, log and CPU seconds."""
+def simulate(bench, deck_text, name, folder, running=None):
+    """Runs one deck in its own ngspice process and returns its exit code, log and CPU seconds.
+
+    While it runs, the process stands in running (by deck name), so a caller can stop it.
+    """
     folder = pathlib.Path(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
@@ -31,19 +34,36 @@ def simulate(bench, deck_text, name, folder):
     print(f"{bench}: running {name} deck", flush=True)
     with open(log, "w") as output:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        if running is not None:
+            running[name] = process
         _, status, usage = os.wait4(process.pid, 0)
+        if running is not None:
+            running.pop(name, None)
     returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     print(f"{bench}: {name} deck finished, exit {returncode}, {cpu:.1f} s of CPU", flush=True)
     return returncode, log.read_text(errors="replace"), cpu
 
 
-def parse(bench, name, returncode, text, needed=()):
-    """Every 'name = number' line of a log; exits on an ngspice failure or a missing value."""
+def printed(text):
+    """Every 'name = number' line of a log, names as printed."""
+    return {key: float(number) for key, number in VALUE.findall(text)}
+
+
+def failure(bench, name, returncode, text):
+    """The first failure of a run as a message, or None."""
     failed = FAILED.findall(text)
     if returncode != 0 or failed:
-        sys.exit(f"{bench}: ngspice failed in {name}: {(failed or ['exit ' + str(returncode)])[0]}")
-    values = {key.lower(): float(number) for key, number in VALUE.findall(text)}
+        return f"{bench}: ngspice failed in {name}: {(failed or ['exit ' + str(returncode)])[0]}"
+    return None
+
+
+def parse(bench, name, returncode, text, needed=()):
+    """Every 'name = number' line of a log; exits on an ngspice failure or a missing value."""
+    error = failure(bench, name, returncode, text)
+    if error:
+        sys.exit(error)
+    values = {key.lower(): number for key, number in printed(text).items()}
     missing = [key for key in needed if key not in values]
     if missing:
         sys.exit(f"{bench}: {name} printed no {', '.join(missing)}")

@@ -18,7 +18,9 @@ import numpy as np  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import ngspice_run  # noqa: E402
 from measure import rampfit, spectrum  # noqa: E402
 from model import calibration  # noqa: E402
 
@@ -41,8 +43,7 @@ def printed(run, bench, corner):
     path = run / "spec" / bench / corner / "command.log"
     if not path.exists():
         sys.exit(f"plots: no {path}")
-    return {name: float(number) for name, number in
-            re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)$", path.read_text())}
+    return ngspice_run.printed(path.read_text())
 
 
 # where each bench's figures come from

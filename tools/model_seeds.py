@@ -5,7 +5,6 @@ import argparse
 import concurrent.futures
 import os
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -24,7 +23,7 @@ LIMIT_PCT = 0.3
 
 def printed(folder):
     text = (folder / "command.log").read_text()
-    return {name: float(number) for name, number in re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)$", text)}
+    return ngspice_run.printed(text)
 
 
 def one_seed(folder, out, seed, figures):
