@@ -180,15 +180,19 @@ lfs2 fsdc2 xh2.xota.cm1s 1e12
 * starting point
 * The reset-phase load OTA, the two held OTAs and the two bias cells share one operating point
 * solve, which can fail from the default start at fast_cold and slow_cold. These nodesets only
-* guide the first iterations.
+* guide the first iterations. The nulling resistors' far ends start at the first-stage level,
+* because from 0 V every gmin step found a singular matrix there at slow_cold.
 .nodeset v(xbias.vbn)=0.37 v(xbias.vbp)=0.45 v(xbias.sdeg)=0.07 v(xbias.sense)=0.04 v(vcmi)=0.38 v(ibias1)=0.6 v(ibias3)=0.6
 .nodeset v(xbiasload.vbn)=0.37 v(xbiasload.vbp)=0.45 v(xbiasload.sdeg)=0.07 v(xbiasload.sense)=0.04 v(vcmispare)=0.38 v(ibias2)=0.6 v(ibspare)=0.6
 .nodeset v(xs1.xota.o1a)=0.4 v(xs1.xota.o1b)=0.4 v(xs1.xota.cm1)=0.4 v(xs1.xota.cm1s)=0.4 v(xs1.xota.c1a)=0.2 v(xs1.xota.c1b)=0.2
 .nodeset v(xs1.xota.vb6)=0.75 v(xs1.xota.cmsense)=0.75 v(xs1.xota.cmgate)=0.75 v(xs1.xota.tail)=0.8
+.nodeset v(xs1.xota.zp)=0.4 v(xs1.xota.zn)=0.4
 .nodeset v(xs2.xota.o1a)=0.4 v(xs2.xota.o1b)=0.4 v(xs2.xota.cm1)=0.4 v(xs2.xota.cm1s)=0.4 v(xs2.xota.c1a)=0.2 v(xs2.xota.c1b)=0.2
 .nodeset v(xs2.xota.vb6)=0.75 v(xs2.xota.cmsense)=0.75 v(xs2.xota.cmgate)=0.75 v(xs2.xota.tail)=0.8
+.nodeset v(xs2.xota.zp)=0.4 v(xs2.xota.zn)=0.4
 .nodeset v(xh2.xota.o1a)=0.4 v(xh2.xota.o1b)=0.4 v(xh2.xota.cm1)=0.4 v(xh2.xota.cm1s)=0.4 v(xh2.xota.c1a)=0.2 v(xh2.xota.c1b)=0.2
 .nodeset v(xh2.xota.vb6)=0.75 v(xh2.xota.cmsense)=0.75 v(xh2.xota.cmgate)=0.75 v(xh2.xota.tail)=0.8
+.nodeset v(xh2.xota.zp)=0.4 v(xh2.xota.zn)=0.4
 
 * latch states
 * These nodesets guide each set-reset latch toward a held state. Without them the operating

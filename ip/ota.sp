@@ -33,9 +33,11 @@ xmcp vcasc ibias vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=
 xmcn vcasc vcasc vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * first-stage CMFB
-* 50 fF sense caps, reset in phi1 with no charge across them. NMOS switches suffice at 0.4 V
-xcs1a o1a cm1s cap_cmim w=5.77u l=5.77u
-xcs1b o1b cm1s cap_cmim w=5.77u l=5.77u
+* 100 fF sense caps, reset in phi1 with no charge across them. NMOS switches suffice at 0.4 V.
+* The sinks' gates leak about 0.7 nA out of cm1 at ff and 105 C, and the held first-stage common
+* mode drifts by that current over these caps, so they must not shrink.
+xcs1a o1a cm1s cap_cmim w=8.16u l=8.16u
+xcs1b o1b cm1s cap_cmim w=8.16u l=8.16u
 * link for ota_loop, as on the output CMFB
 xrlink1 cm1s cm1 vss rsil w=1u l=2u
 xsr1a o1a phi1 cm1s vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -45,25 +47,26 @@ xsr1b o1b phi1 cm1s vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u p
 xsr1c o1a phi1 o1b vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * second stage
-* About 60 uA at the sinks' VGS (40 uA at slow_cold), shorter than the sinks to keep the second
-* pole high. Sixteen comparators add 2.6 pF a side, which with four fingers left 59.9 deg at slow_cold.
-xm5p outp o1a vss vss sg13_lv_nmos w=13.56u l=1u ng=6 as=5.76p ad=5.76p ps=38.97u pd=38.97u
-xm5n outn o1b vss vss sg13_lv_nmos w=13.56u l=1u ng=6 as=5.76p ad=5.76p ps=38.97u pd=38.97u
-* six 8 um fingers, gate from the CMFB
-xm6p outp cmgate vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6 as=10.2p ad=10.2p ps=62.55u pd=62.55u
-xm6n outn cmgate vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6 as=10.2p ad=10.2p ps=62.55u pd=62.55u
+* About 100 uA at the sinks' VGS at typical (22 uA at slow_cold), shorter than the sinks to keep the
+* second pole high. Sixteen comparators add 2.6 pF a side, so this pole sets the stage-1 margin at slow_cold.
+xm5p outp o1a vss vss sg13_lv_nmos w=15.82u l=1u ng=7 as=6.72p ad=6.72p ps=45.47u pd=45.47u
+xm5n outn o1b vss vss sg13_lv_nmos w=15.82u l=1u ng=7 as=6.72p ad=6.72p ps=45.47u pd=45.47u
+* seven 8 um fingers, gate from the CMFB
+xm6p outp cmgate vdd vdd sg13_lv_pmos w=56u l=0.5u ng=7 as=11.9p ad=11.9p ps=72.98u pd=72.98u
+xm6n outn cmgate vdd vdd sg13_lv_pmos w=56u l=0.5u ng=7 as=11.9p ad=11.9p ps=72.98u pd=72.98u
 
 * second-stage replica
-* A sixth of one output branch, its NMOS gate on the first-stage CMFB node. In phi1 that node
+* A seventh of one output branch, its NMOS gate on the first-stage CMFB node. In phi1 that node
 * is the first-stage output, so vb6 is the PMOS gate voltage that matches the NMOS driver at
 * every corner, and it resets the output CMFB. Same finger widths as the output branch
 xm5r vb6 cm1 vss vss sg13_lv_nmos w=2.26u l=1u as=0.77p ad=0.77p ps=5.2u pd=5.2u
 xm6r vb6 vb6 vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * Miller compensation
-* 10 kohm nulling resistor puts the zero in the left half plane near 50 MHz
-xrzp o1a zp vss rppd w=1u l=38u
-xrzn o1b zn vss rppd w=1u l=38u
+* 18 kohm nulling resistor puts the zero in the left half plane near 22 MHz, where it lifts the
+* phase at the slow_cold crossover. A narrow body keeps its substrate capacitance low.
+xrzp o1a zp vss rppd w=0.5u l=35u
+xrzn o1b zn vss rppd w=0.5u l=35u
 * 0.4 pF
 xccp outp zp cap_cmim w=16.3u l=16.3u
 xccn outn zn cap_cmim w=16.3u l=16.3u

@@ -317,8 +317,8 @@ def draw_array():
     # OTA capacitors right of the array, matched pairs side by side
     x = column_x(COLUMNS) + CELL + 4.0
     y = -PITCH_Y
-    for size, top_net, bottom_net in ((16.3, "outp", "zp"), (11.55, "outp", "cmsense"), (5.77, "o1a", "cm1s"),
-                                      (5.77, "o1b", "cm1s"), (11.55, "outn", "cmsense"), (16.3, "outn", "zn")):
+    for size, top_net, bottom_net in ((16.3, "outp", "zp"), (11.55, "outp", "cmsense"), (8.16, "o1a", "cm1s"),
+                                      (8.16, "o1b", "cm1s"), (11.55, "outn", "cmsense"), (16.3, "outn", "zn")):
         cap(array, size, x, y)
         bottom_tap(array, x - 0.3, y - 0.3, bottom_net, upper_pins)
         plate_tap(array, size, x, y, top_net, upper_pins)
@@ -334,7 +334,7 @@ def draw_row():
         (2, 0.13, 1, "outp", "phs", "outn"),       # xsoen
         (4, 0.13, 1, "o1a", "phs", "o1b"),         # xsr1c
         (4, 0.13, 1, "outp", "phs", "vcm"),        # xsopn
-        (13.56, 1, 6, "outp", "o1a", "vss"),       # xm5p
+        (15.82, 1, 7, "outp", "o1a", "vss"),       # xm5p
         (8, 0.5, 1, "o1a", "vcasc", "c1a"),        # xmca
         (0.5, 0.13, 1, "o1a", "phs", "cm1s"),      # xsr1a
         (10, 4, 1, "vss", "vss", "vss"),           # dummy
@@ -343,7 +343,7 @@ def draw_row():
         (10, 4, 1, "vss", "vss", "vss"),           # dummy
         (0.5, 0.13, 1, "o1b", "phs", "cm1s"),      # xsr1b
         (8, 0.5, 1, "o1b", "vcasc", "c1b"),        # xmcb
-        (13.56, 1, 6, "outn", "o1b", "vss"),       # xm5n
+        (15.82, 1, 7, "outn", "o1b", "vss"),       # xm5n
         (4, 0.13, 1, "outn", "phs", "vcm"),        # xsonn
         (0.5, 0.13, 1, "cmsense", "phs", "vb6"),   # xscn
         (0.5, 2, 1, "vcasc", "vcasc", "vss"),      # xmcn
@@ -366,21 +366,21 @@ def draw_row():
     pmos = [
         (4, 0.13, 1, "outp", "phsb", "outn"),      # xsoep
         (8, 0.13, 1, "outp", "phsb", "vcm"),       # xsopp
-        (48, 0.5, 6, "outp", "cmgate", "vdd"),     # xm6p
+        (56, 0.5, 7, "outp", "cmgate", "vdd"),     # xm6p
         (8, 0.5, 1, "ibias", "ibias", "vdd"),      # xmb
         (32, 0.5, 4, "tail", "ibias", "vdd"),      # xmt
         (4, 0.5, 1, "vcasc", "ibias", "vdd"),      # xmcp
         (8, 0.5, 1, "vb6", "vb6", "vdd"),          # xm6r
-        (48, 0.5, 6, "outn", "cmgate", "vdd"),     # xm6n
+        (56, 0.5, 7, "outn", "cmgate", "vdd"),     # xm6n
         (8, 0.13, 1, "outn", "phsb", "vcm"),       # xsonp
         (1, 0.13, 1, "cmsense", "phsb", "vb6"),    # xscp
     ]
     x = row("pmos", pmos, x, "vdd")
 
     # CMFB links and nulling resistors
-    for kind, length, first, second in (("rppd", 38, "o1a", "zp"), ("rsil", 2, "cm1s", "cm1"),
-                                        ("rsil", 2, "cmsense", "cmgate"), ("rppd", 38, "o1b", "zn")):
-        x = resistor(kind, 1, length, first, second, x)
+    for kind, width, length, first, second in (("rppd", 0.5, 35, "o1a", "zp"), ("rsil", 1, 2, "cm1s", "cm1"),
+                                               ("rsil", 1, 2, "cmsense", "cmgate"), ("rppd", 0.5, 35, "o1b", "zn")):
+        x = resistor(kind, width, length, first, second, x)
     return x
 
 

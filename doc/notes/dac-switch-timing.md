@@ -68,3 +68,5 @@ The gates now close on `connect`, as described above, and the unit plates float 
 The last row is a hand run of the schematic deck with the former cell. The former bench, with ideal plate sources and no DAC, took about 72 s at slow_cold.
 
 At slow_cold the residue on the extraction rings with a period of about 180 ns, the loop's crossover near 6 MHz, and its envelope decays with about 30 ns. It overshoots by 42 mV at 95 ns after the plates connect and undershoots by 2.2 mV at 185 ns, so the 1.1 mV left at the end of p2 depends on where in that ringing the hold ends, and the 26 ns that the plates now wait for the decision cost part of the margin. These runs used the bias cell whose core ratio is K = 8 (`ip/bias.sp` of that day). With the earlier K = 4 cell, hand runs of an earlier version of this bench (input 78.125 mV, eight units a side changing) gave 0.0092 mV on the schematic and 0.110 mV on the extraction at slow_cold, against 0.0089 mV and 0.0164 mV from the former bench.
+
+After the OTA changes of `ota-loop-margin.md` (2026-12-22), the extraction gives 0.0306 mV at slow_cold, where the loop's phase margin rose from 60.3 deg to 66.5 deg. The settling at the crossing ff_hot_low, which leakage on the held CMFB node had pushed to 0.253 mV, is described in `ota-cmfb-leakage.md`.

@@ -70,7 +70,7 @@ signoff reads the kit's `cparasitic` as an ideal capacitor. LVS flattens the who
 
 ### Fix
 
-`make layout` writes the LVS netlist `build/lvs/mdac1_core.sp` from `ip/mdac1_core.sp`, `ip/ota.sp` and `ip/cdac1.sp` without their `cparasitic` lines, and `signoff/mdac1_core.toml` gives it as the core's schematic. The estimated loads stay in `ip/` for the benches that simulate the schematic. The drawing matches with 115 devices and 47 ports.
+`make layout` writes the LVS netlist `build/lvs/mdac1_core.sp` from `ip/mdac1_core.sp`, `ip/ota.sp` and `ip/cdac1.sp` without their `cparasitic` lines, and `signoff/mdac1_core.toml` gives it as the core's schematic. The estimated loads stay in `ip/` for the benches that simulate the schematic. The drawing matched with 115 devices and 47 ports, and with 124 after the OTA changes of `ota-loop-margin.md`.
 
 ## Settling row held back by the other cells
 
@@ -150,6 +150,10 @@ The couplings that are left above 1 fF are within one loop, for example `cm1s` t
 | first-stage common-mode loop gain at 1 kHz | 60 at 0 deg | 83 at -2.2 deg |
 
 The settling error on the extracted core is 0.0025 mV at typical and 0.0129 mV at slow_cold, the worst corner.
+
+## OTA resized for margin and leakage
+
+The OTA changes of `ota-loop-margin.md` and `ota-cmfb-leakage.md` are drawn as they are in `ip/ota.sp`. The second-stage NMOS drivers and PMOS sources have seven fingers each, the nulling resistors are 0.5 um by 35 um rppd bodies hanging below the row as before, and the first-stage sense capacitors are 8.16 um square, which widens the column of OTA capacitors by 4.8 um. The core measures 282.2 um by 187.1 um. `signoff run signoff/mdac1_core.toml -j 2` (2026-12-22) ended SIGNOFF PASS, with DRC, LVS (124 devices), the extraction, `settling_error` at the four corners and the planted open plate.
 
 ## Converter benches on the extraction
 

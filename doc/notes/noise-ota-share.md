@@ -20,3 +20,5 @@ The fix is in the OTA, and it is not yet applied. To reach 60 uV, you must rough
 Settling has little margin to trade. At slow_cold the stage-1 loop crosses over at 7.1 MHz (tau about 22 ns, against the 27 ns budget), so Cc can only rise by about 20% at the present current.
 
 The noise figures come from `signoff sim signoff/adc.toml noise` at typical and slow_hot on 2026-12-20.
+
+For the stage-1 loop margin, the nulling resistor has since grown from 10 kohm to 18 kohm, the second stage to seven fingers and the first-stage sense caps to 100 fF. The noise figures at every corner and crossing after that change are in `ota-loop-margin.md`.

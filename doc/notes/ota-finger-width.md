@@ -10,6 +10,6 @@ The sg13_lv_pmos model loses current per micron when a single finger is wider th
 
 ## Fix
 
-Every PMOS in the OTA uses fingers of 8 um or less (`ng`), and each mirror or replica is drawn from fingers of the same width as the device it copies. The second-stage replica is one 2.26 um finger of the four-finger driver for that reason.
+Every PMOS in the OTA uses fingers of 8 um or less (`ng`), and each mirror or replica is drawn from fingers of the same width as the device it copies. The second-stage replica is one 2.26 um finger of the seven-finger driver for that reason.
 
 The currents come from short operating-point decks run outside the project on 2026-12-20, which are not kept.
