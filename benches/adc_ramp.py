@@ -21,11 +21,11 @@ PERIOD = 500e-9
 # A 2 us ramp took a third of a deck's time steps, so the ramp is 0.5 us.
 RAMP = 0.5e-6
 RAMP_STEP = 1e-9
-# A source on a node of its own puts time-step breakpoints from 8 to 30 ns after every clock
-# edge, where the strobes fall at every corner. After a quiet stretch the step had grown to
-# about 1 ns, and the first step into a strobe then failed with a too small time step
-# (see doc/notes/reference-decoupling.md).
-GUIDE_WINDOW = (8e-9, 30e-9)
+# A source on a node of its own puts time-step breakpoints from 8 to 40 ns after every clock
+# edge, where the strobes fall and the DACs connect at every corner. After a quiet stretch the
+# step had grown to about 1 ns, and the first step into a strobe then failed with a too small
+# time step (see doc/notes/reference-decoupling.md).
+GUIDE_WINDOW = (8e-9, 40e-9)
 GUIDE_STEP = 1e-9
 LSB = 1.0 / 1024
 UNITS, FLASH = 16, 15

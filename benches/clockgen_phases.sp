@@ -13,10 +13,12 @@ rclock clock clk 50
 xdut clk p1 p1b p1e p1eb p2 p2b p2e p2eb stb1b stb2b vdd 0 clockgen
 
 * switch gates, two bootstraps, comparator input switches and wire on each phase
-xcl1 p1 0 cap_cmim w=20.8u l=20.8u
-xcl2 p1b 0 cap_cmim w=20.8u l=20.8u
-xcl3 p2 0 cap_cmim w=20.8u l=20.8u
-xcl4 p2b 0 cap_cmim w=20.8u l=20.8u
+* The comparators' settle switches are two 10 um fingers of each kind, about 39 fF a phase for each
+* comparator, so p2 and p2b carry 1.2 pF more for 31 comparators and p1 and p1b 0.6 pF for 16.
+xcl1 p1 0 cap_cmim w=28.9u l=28.9u
+xcl2 p1b 0 cap_cmim w=28.9u l=28.9u
+xcl3 p2 0 cap_cmim w=35.1u l=35.1u
+xcl4 p2b 0 cap_cmim w=35.1u l=35.1u
 
 * summing-node switches and wire on each early phase, comparator top plates on p1e and p2e
 xcl5 p1e 0 cap_cmim w=12.9u l=12.9u

@@ -97,8 +97,8 @@ xstage2 res1p res1n res2p res2n d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 d2_7 d2_8 d2_
 xflashp1 p1 0 cparasitic c=360f
 xflashp1b p1b 0 cparasitic c=660f
 xflashp1e p1e 0 cparasitic c=30f
-xflashp2 p2 0 cparasitic c=570f
-xflashp2b p2b 0 cparasitic c=570f
+xflashp2 p2 0 cparasitic c=1140f
+xflashp2b p2b 0 cparasitic c=1140f
 xflashstb stb1b 0 cparasitic c=130f
 
 .control

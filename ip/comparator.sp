@@ -19,28 +19,32 @@ xtrnp botn trackb inn inn sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.88p ps=1
 
 * bottom plates to the taps once sampled
 * A 4 um NMOS beside the 10 um PMOS pulled every tap down by 10 mV as the switches closed,
-* and 4.7 mV of it was left at the strobe.
-xsepn botp settle refp vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ low resistance, so little of the strobe's kick reaches the gates
-xsepp botp settleb refp refp sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ as wide as the NMOS, so their gate charge cancels on the tap
-xsenn botn settle refn vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ matches xsepn
-xsenp botn settleb refn refn sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ matches xsepp
+* and 4.7 mV of it was left at the strobe. Near 0.6 V at 1.08 V only the PMOS conducts, because
+* the NMOS sits 0.6 V above its substrate and its threshold rises past its 0.48 V of gate drive.
+xsepn botp settle refp vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u $ two 10 um fingers with a shared drain, so the kick meets half the resistance
+xsepp botp settleb refp refp sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u $ as wide as the NMOS, so their gate charge cancels on the tap
+xsenn botn settle refn vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u $ matches xsepn
+xsenp botn settleb refn refn sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u $ matches xsepp
 
 * top plates to the bias while tracking
 * The top switch is xsrp's device and length on the same early phase, so the comparators sample
 * with the MDAC over the corners. Scaled by 150 fF against xsrp's 3.96 pF it would be 0.30 um,
-* but so narrow a finger conducts about a quarter less per width than xsrp's 4 um fingers.
-xtopp gatep sample bias vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u $ 0.4 um for xsrp's resistance ratio, 0.05 um more for the track switches' lag
-xtopn gaten sample bias vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u $ matches xtopp
+* but so narrow a finger conducts about a quarter less per width than xsrp's 4 um fingers. The
+* input pair conducts through the keeper while the plates track, so its gate loads them.
+xtopp gatep sample bias vss sg13_lv_nmos w=0.52u l=0.13u as=0.177p ad=0.177p ps=1.72u pd=1.72u $ 0.4 um for xsrp's resistance ratio, 0.12 um more for the track switches and the input pair's gate
+xtopn gaten sample bias vss sg13_lv_nmos w=0.52u l=0.13u as=0.177p ad=0.177p ps=1.72u pd=1.72u $ matches xtopp
 
 * tail
 * The floating top plates take the tail's kick through the input devices. A fast tail put
 * 4 to 30 mV of offset on the outer taps, from the unequal switch resistances at the two taps.
-xtail tail strobeb vdd vdd sg13_lv_pmos w=1.5u l=0.4u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ weak, so the tail rises over about 0.5 ns and the gate kick stays small
+* The keeper holds the tail near its working level between strobes, so the integration starts
+* at once and the weak tail still decides within 2.5 ns. It draws about 1.6 uA at typical.
+xtail tail strobeb vdd vdd sg13_lv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak, so the tail current and the gate kick stay small at fast_cold
 
 * input pair at the bias
 * The lower top plate wins, so q rises when inp - inn exceeds refp - refn.
-xinp sidep gatep tail vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 4 um2 for 1.1 mV sigma(Vth) at about 45 fF of gate
-xinn siden gaten tail vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matches xinp
+xinp sidep gatep tail vdd sg13_lv_pmos w=20u l=0.25u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u $ 5 um2 and about 56 fF of gate, wide and short for gm/ID, which divides the latch's offset
+xinn siden gaten tail vdd sg13_lv_pmos w=20u l=0.25u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u $ matches xinp
 
 * regenerative pairs
 xlatchpp outp outn sidep vdd sg13_lv_pmos w=3u l=0.3u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 0.9 um2, its offset is divided by the integration gain
@@ -56,20 +60,23 @@ xresetsn siden strobeb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=
 
 * Set through an inverter a side. The latch outputs then drive a load that is the same
 * whatever q holds, so the comparator carries no memory of its last decision.
-xinvsetpp setpb outp vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak against the NMOS, so it fires early on the rising output
-xinvsetpn setpb outp vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pulls the set gate down within 0.2 ns
-xinvsetnp setnb outn vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches xinvsetpp
-xinvsetnn setnb outn vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches xinvsetpn
+xinvsetpp setpb outp vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak against the NMOS, so it fires early on the rising output
+xinvsetpn setpb outp vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pulls the set gate down within 0.2 ns
+xinvsetnp setnb outn vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matches xinvsetpp
+xinvsetnn setnb outn vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches xinvsetpn
 
 * set devices
-xsetq q setpb vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ overpowers xholdqn with margin at slow_hot
-xsetqb qb setnb vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matches xsetq
+xsetq q setpb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ overpowers xholdqn with margin at slow_hot
+xsetqb qb setnb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xsetq
 
 * holding pair
 xholdqn q qb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ falling edge into 25 fF within 0.4 ns at slow_hot
 xholdqp q qb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, only holds q high, xsetq drives the rising edge
 xholdqbn qb q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches xholdqn
 xholdqbp qb q vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ matches xholdqp
+
+* tail keeper
+xkeep tail vss vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, so it holds the tail without raising the input pair's current density
 
 * wire loads
 * The bottom plates carry the MIM capacitor's plate-to-substrate capacitance. The q wire runs

@@ -97,6 +97,13 @@ StrongARM compares the two top plates once the taps have settled. The node that 
 a fixed capacitor, and the latch always works at the same common mode. An SR latch holds each decision until the next
 strobe.
 
+The input pair is two 10 um by 0.25 um fingers a side behind a weak 1 um tail, and a 1 um by 1 um PMOS keeper holds the
+tail near its working level between strobes, so the latch integrates at once and decides 1 mV within 2.5 ns at every
+corner while the input pair runs at a low current density. The keeper draws about 1.6 uA a comparator at typical. Near
+0.6 V from a 1.08 V supply the settle switches' NMOS sits 0.6 V above the substrate and barely conducts, so the settle
+switches are two 10 um fingers of each kind, which halves the resistance that the strobe's kick meets at the inner taps
+(`doc/notes/comparator-offset.md`, attempts 7 to 10).
+
 | Comparators | Track | Sample | Settle on the taps | Strobe |
 |---|---|---|---|---|
 | Stage 1 (16) and flash (15) | p1 | p1e falls | p2 | stb1b falls 11 to 23 ns after p2 rises |
@@ -120,7 +127,11 @@ reciprocal of each new estimate (`rtl/reciprocal.sv`), and the correction with 2
 `over_range`. `doc/datasheet.md` gives its ports, latency, output format and the busy rule. A window of 2^22 counted
 conversions updates the estimate only if the dither-free back-end code took at least 16 distinct values for each sign
 of r and no value held more than 1/8 of the conversions expected for a sign. The plan had 1/32, which rejected sines
-below about -1 dBFS (`doc/notes/busy-share.md`).
+below about -1 dBFS (`doc/notes/busy-share.md`). The distinct test reads a bitmap of the values seen, and the share test
+runs three frequent-value slots for each sign in place of a histogram. It counts every conversion of a dwell exactly and
+rejects a value above about 3/8 in any order, but it can accept a value that holds between 1/8 and 3/8 while other
+values keep arriving between its conversions, such as a DC level with 2 to 3 LSB rms of noise
+(`doc/notes/busy-test-size.md`).
 
 `model/calibration.py` is a bit-exact model of the same arithmetic. The `logic` bench (`benches/logic.py`) writes
 vectors from the converter model (`model/converter.py`) for every case of `model/cases.py`, checks each case's window
@@ -139,14 +150,15 @@ parasitics at the slow and fast corners with a 5% derate, one corner at a time.
 `benches/converter_model.py` is the `model` bench. At each corner it simulates its own parameters on the extracted
 stage-1 core and the schematic cells: the held OTA's DC transfer over the residue range (nominal and with mismatch),
 the capacitances of both stage-1 arrays from the current they draw at 1 MHz (nominal and from a fixed mismatch seed),
-the loaded closed-loop bandwidth, the comparator offset sigma from 16 mismatched comparators, the systematic threshold
+the loaded closed-loop bandwidth, the comparator offset sigma from 30 mismatched comparators with a bias cell each, the systematic threshold
 errors of an outer and an inner comparator on the real ladder and clock phases, and the tracking lags of the MDAC's
 and a comparator's sampling networks (`benches/model_stage1.py`, `benches/model_comparator.py`). It also runs the gain
 deck of `adc_ramp` over two conversions, so that the model's stage-1 gain is compared with the gain measured on the
 extracted core at the same corner. `model/stage1.py` turns the measurements into the weights, the settled transfer and
 the noise estimate, and `model/converter.py` converts with them. The bench prints the SNDR and SFDR of two -1 dBFS sines
 with and without correction, the gain-estimate error after one 2^22-conversion window, the model gain against the
-measured one, and each stage's worst threshold error against its redundancy.
+measured one, and each stage's worst threshold error against its redundancy. The smaller margin of the two stages is
+the project row `redundancy_margin` (at least 3 mV), with the sampling skew taken on a full-scale sine at 0.45 fs.
 
 ## Drawn core
 

@@ -140,3 +140,89 @@ The present cell's figures come from `signoff sim signoff/adc.toml comparator_of
 | Decision for 1 mV, outer and inner (ns) | slow_cold | 2.55 and 2.61 | 2.55 and 2.60 |
 
 The CI run of commit d2b69dc, with the bias cell of that commit, gave 3.73 mV (outer) and 2.70 mV (inner) at fast_cold and 2.74 ns at slow_hot. Earlier on 2026-12-21, with the earlier cell and another revision of the bias cell, the slow_hot deck decided in 2.61 ns. The decision time therefore follows the bias cell, not the sampling network.
+
+## Why the settle switches barely conduct at slow_cold
+
+Near the middle of the ladder the settle switches pass 0.6 V from a 1.08 V supply. The NMOS then has 0.48 V of gate drive, and its source stands 0.6 V above the substrate that is its bulk, so body effect raises its threshold past the drive. The PMOS sits in its own well on the driven side, so it has no body effect, but its 0.6 V of source-gate voltage lies only about 0.1 V above its threshold at ss and -40 C. Neither device is therefore in strong inversion, and the switch's resistance changes steeply with the tap voltage. The two inner taps (0.584 V and 0.616 V) see resistances about 30% apart, and the common-mode kick that the floating gates receive at the strobe leaves a differential on them.
+
+Resistance of one 10 um by 0.13 um switch with 1 mV across, source at 0.6 V, gate at vdd (NMOS) or vss (PMOS), hand runs of the kit's models (`build/cm-dev/mk.py`, 2026-12-22):
+
+| Corner | NMOS, bulk on vss (ohm) | NMOS, bulk on its source (ohm) | PMOS (ohm) | Both (ohm) |
+|---|---|---|---|---|
+| typical | 591 | 340 | 917 | 359 |
+| slow_hot | 3,902 | 1,377 | 1,206 | 921 |
+| slow_cold | 44,900 | 6,480 | 2,202 | 2,099 |
+| fast_cold | 203 | 144 | 662 | 155 |
+
+At slow_cold the PMOS alone measures 4.8 kohm at 0.55 V, 2.2 kohm at 0.60 V and 1.3 kohm at 0.65 V. The kit has no lower-threshold core device, and an NMOS with its bulk on its source would need an isolated p-well, which this cell does not use and which would still leave 6.5 kohm. Wider switches lower the resistance and the difference in proportion, and the kick through them is cut at its source (Attempts 7 to 10).
+
+The kick itself has two parts. In a copy of the slow_cold deck that saved the inner comparator's nodes (`build/cm-exp`, 2026-12-22, schematic), both gates rose by 35 mV within 0.3 ns of the strobe while the tail climbed from 0.68 V to 0.97 V, and by another 15 mV while the integration nodes rose to 0.9 V over the next nanosecond. The bottom plates stood 13 mV (0.616 V) and 17 mV (0.584 V) above their taps, and the gate difference fell from 2.7 mV to between -0.7 mV and +1.0 mV while the latch integrated.
+
+## Offset sensitivities
+
+Thirty mismatch samples cost about 8 minutes a corner, so the variants below were compared by their sensitivities instead. Each run of a copy of the comparator_offset deck without mismatch moved one device of a pair: 5 mV in series with its gate for its threshold, and 20 nm on its length, because the kit's mismatch model also varies every device's length by 2 nm (sigma) whatever its area. The predicted sigma adds the threshold term (sensitivity times the kit's Avt of 2.2 mV um for PMOS and 3.9 mV um for NMOS over the root of the area, times the root of 2 for a pair) and the length term of the input pair and both latch pairs. For the earlier cell it predicts 3.04 mV at fast_cold against 3.77 mV from the 30 samples of the CI run, and for the kept cell (attempt 10) 2.55 mV against 2.95 mV, so the 30 samples read 1.15 to 1.25 times the prediction for these draws.
+
+The length term of the input pair was 0.91 mV a sigma at fast_cold, against 0.36 mV from the drain current alone. The rest most likely comes from the channel charge that each input device draws from its floating gate at the strobe, which scales with its length, so a 2 nm difference in length moves one gate by about 0.5 mV against the other. This term falls with a lower current density in the input pair and with a shorter gate.
+
+| Variant, at fast_cold | Input pair, sensitivity to Vth (mV/mV) | Latch PMOS | Latch NMOS | Predicted sigma (mV) |
+|---|---|---|---|---|
+| earlier cell, inputs 8 um by 0.5 um | 1.12 | 0.40 | 0.27 | 3.04 |
+| inputs 16 um by 0.3 um | 1.19 | 0.33 | 0.17 | 2.47 |
+| inputs 20 um by 0.25 um, one finger | 1.22 | 0.27 | 0.14 | 2.17 |
+| inputs two 10 um by 0.25 um fingers, keeper, tail 1 um (kept) | 1.35 | 0.36 | 0.15 | 2.55 |
+
+A wider and shorter input pair runs at a higher gm/ID for the same tail current. The latch offsets are then divided by a larger integration gain, and the charge term shrinks. A larger latch does little, because its own sensitivity rises almost as fast as its mismatch falls. With a 3 um by 0.5 um NMOS and a 4 um by 0.3 um PMOS beside a 2 um tail, the NMOS sensitivity rose from 0.27 to 0.39, so the latch devices keep their size.
+
+## Attempt 7: tail keeper
+
+Not kept alone. A 1 um by 0.5 um PMOS from vdd to the tail, gate on vss, holds the tail at 0.94 V between strobes in place of 0.74 V at slow_cold, so the input pair already conducts when the strobe comes. The decision for 1 mV fell from 2.76 ns to 2.13 ns at slow_hot and the inner offset at slow_cold from -3.05 mV to -2.18 mV. The gates still rose by 33 mV at the strobe, because most of the kick comes with the integration nodes rising, not with the tail. The predicted sigma at fast_cold rose from 3.04 mV to 3.58 mV, because the input devices then hold an inverted channel while the top plates are sampled and load the gates more (sensitivity 1.31 in place of 1.12). The same keeper with a 3 um tail and latch devices twice as large (6 um by 0.3 um PMOS, 4 um by 0.5 um NMOS) decided in 2.44 ns at slow_hot but read 4.20 mV (outer) and 5.37 mV (inner) with 30 samples at fast_cold.
+
+## Attempt 8: a 2 um tail and a faster set path
+
+Missed. With a 2 um by 0.4 um tail, settle switches of two 10 um fingers, set inverters of a 2 um NMOS and a 0.3 um PMOS and 4 um set devices, the decision at slow_hot took 2.43 ns and the inner offset at slow_cold was -2.02 mV, but the 30 samples at fast_cold read 4.14 mV (outer) and 2.96 mV (inner), over the 4.0 mV limit (`signoff sim signoff/adc.toml comparator_offset --corner fast_cold --samples 30 -j 2`, 2026-12-22, schematic). A stronger tail raises the current density of the input pair, which lowers its gm/ID. The set path itself is fast and holds no offset: the outputs crossed vdd/2 2.38 ns after the strobe at slow_hot, the set inverter fired 0.17 ns later and q crossed vdd/2 after another 0.19 ns, and the wider set path shortens the last two by 0.07 ns.
+
+## Attempt 9: a wide and short input pair
+
+Not kept as drawn. The input pair went from 8 um by 0.5 um to 11 um by 0.35 um, 16 um by 0.3 um, 20 um by 0.25 um and 24 um by 0.2 um, each as one finger, with the earlier tail. The predicted sigma at fast_cold fell to 2.82, 2.47, 2.17 and 2.07 mV, but the decision at slow_hot took 2.55, 2.65, 2.93 and 3.49 ns, and at slow_cold the widest did not decide. The 20 um single finger breaks the 10 um finger rule, and in the kit's model it conducts less than two 10 um fingers (attempt 4), which is part of why it read so well and so slowly. Drawn as two 10 um fingers with the keeper of attempt 7 and the 1.5 um tail, it decided in 2.01 ns at slow_hot and predicted 2.77 mV. Two 10 um by 0.3 um fingers with a 1.2 um tail and no keeper predicted 2.29 mV but took 2.77 ns.
+
+## Attempt 10: wide input pair, weak tail and keeper (kept)
+
+Kept in `ip/comparator.sp`. The input pair is two 10 um by 0.25 um fingers a side, the tail 1 um by 0.4 um, and a 1 um by 1 um keeper with its gate on vss holds the tail between strobes. The settle switches are two 10 um fingers each (NMOS and PMOS), and the set path has the set inverters and set devices of attempt 8. The latch pairs, the track switches and the resets are unchanged. The top switch is 0.52 um in place of 0.45 um, because the input pair now conducts while the plates track and its gate slowed the top plates by 0.55 ns at slow_cold (`sampling-skew.md`, attempt 3). The keeper draws about 1.6 uA at typical and 3 uA at fast_cold, so the 47 comparators add about 0.09 mW at typical.
+
+The sigma misses its 2.8 mV aim at fast_cold (2.95 mV) but meets 3.2 mV and the 4.0 mV limit at every corner. The decision for 1 mV takes at most 2.27 ns over all 31 decks of a corner (slow_hot).
+
+| Corner | Outer sigma (mV) | Inner sigma (mV) | Outer, nominal (mV) | Inner, nominal (mV) | Decision, nominal (ns) | Slowest decision, 31 decks (ns) | Power at 2 MHz (uW) |
+|---|---|---|---|---|---|---|---|
+| typical | 2.43 (earlier cell 2.94) | 2.10 | 1.56 | 0.31 | 1.39 | 1.42 | 2.25 |
+| slow_hot | 2.08 | 1.85 | 0.65 | -0.08 | 2.24 | 2.27 | 1.16 |
+| slow_cold | 1.79 | 1.67 | 0.45 | -2.05 | 2.14 | 2.21 | 1.25 |
+| fast_cold | 2.95 (earlier cell 3.77) | 2.52 | 2.08 | 0.17 | 0.93 | 0.94 | 4.09 |
+
+The figures come from `signoff sim signoff/adc.toml comparator_offset --corner CORNER --samples 30 -j 1` (2026-12-22, schematic) with the 0.45 um top switch. With the 0.52 um switch the 30 samples at fast_cold read 2.95 mV (outer) and 2.53 mV (inner), with the slowest decision at 0.95 ns, and the nominal offsets and decisions at typical, slow_hot and slow_cold moved by at most 0.03 mV and 0.01 ns (`--samples 0`). The earlier cell's sigmas are those of the CI run of commit 9b17e77 and of attempt 3.
+
+On the ladder (`signoff sim signoff/adc.toml comparator_array --corner CORNER --at target=T`, 2026-12-22, schematic, 0.45 um top switch, resolution 0.25 mV):
+
+| Corner | Threshold, target 0 (mV) | Taps, target 0 (mV) | Threshold, target 1 (mV) | Taps, target 1 (mV) | Earlier cell, target 1 (mV) |
+|---|---|---|---|---|---|
+| typical | -1.75 | 0.31 | -0.25 | 0.52 | 0.25 |
+| slow_hot | -1.75 | 0.16 | -0.75 | 0.30 | |
+| slow_cold | -2.25 | 0.20 | -2.25 | 0.32 | 3.25 |
+| fast_cold | -1.75 | 0.78 | -0.25 | 0.91 | |
+
+The inner comparator at slow_cold moved from -3.25 mV to -2.25 mV. The outer comparator moved from -0.75 mV to -1.75 mV at typical, because its own kick offset, which had cancelled most of the ladder's share, fell from 2.7 mV to 1.6 mV. The tap error at fast_cold for target 1 (0.91 mV) is the thinnest margin of the array rows, because the settle switches' junctions doubled.
+
+With the worst threshold of the stage-1 array (2.25 mV), 3 sigma of 2.95 mV and the worst skew of 0.32 ns at 3.1 mV/ns, a comparator's worst threshold error is 12.1 mV, which leaves 3.5 mV of the 15.6 mV redundancy. At the 0.5 ns skew limit 2.9 mV would be left.
+
+## Auto-zeroed preamplifier
+
+The architecture names an auto-zeroed preamplifier between the capacitors and the latch as the next step. It would divide the latch's offset by its gain and keep the latch's kick off the floating gates and the taps, which removes the kick terms above (the inner offset at slow_cold, the ladder's share at the outer taps and the length term of the input pair). Its price is about 10 uA a comparator (0.56 mW for 47, which brings the converter to about the 1.5 mW design target), a storage capacitor and two switches a side with a phase to zero them, and a new sampling network, because input-offset storage moves the top plates off vcmi and puts the preamplifier's loop into the sampling instant that `sampling-skew.md` matches to xsrp. Attempt 10 meets every row without it, so it was not built. It is the step to take if the sigma must reach 2.8 mV.
+
+The stage-2 case (`signoff sim signoff/adc.toml comparator_array_hold --corner CORNER --at target=T`, 2026-12-22, schematic, 0.52 um top switch) was run at slow_cold and for target 0 at typical. The threshold of stage-2 comparator 13 at slow_cold reads 2.98 mV against the 3.0 mV row (before 2.52 mV), so the outer case in hold has almost no margin left.
+
+| Corner, target | Threshold (mV) | Taps (mV) | Analysis time (s) |
+|---|---|---|---|
+| slow_cold, 0 | 2.98 | 0.28 | 654 |
+| slow_cold, 1 | 2.00 | 0.33 | 646 |
+| typical, 0 | 0.96 | 0.75 | 588 |
+
+The hold runs at typical for target 1, at slow_hot and at fast_cold were not made.

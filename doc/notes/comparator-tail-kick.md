@@ -23,3 +23,7 @@ The tail is 1.5 um by 0.4 um, so it rises over about 0.5 ns and the kick current
 | Tail 1.5/0.4, settle 10/10, wells on the driven side (kept) | 2.6 | 0.55 | 1.7 |
 
 The figures come from `signoff sim signoff/adc.toml comparator_offset --corner typical --samples 0` with each variant in place of `ip/comparator.sp`, run on 2026-12-21. The variants were not kept.
+
+## Tail keeper
+
+The tail is now 1 um by 0.4 um, and a 1 um by 1 um PMOS with its gate on vss keeps the tail near 0.94 V between strobes (slow_cold), where it sank to 0.74 V before. The integration then starts with the strobe, which made up for the weaker tail (2.24 ns at slow_hot against 2.74 ns), and the tail's own step shrank to about 0.1 V. The gates still rise by about 30 mV at the strobe, most of it while the integration nodes rise, so the settle switches stay wide (`comparator-offset.md`, attempt 10).

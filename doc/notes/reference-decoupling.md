@@ -47,3 +47,11 @@ The stop with the 1 ns step came with the OSDI warning of an rsil segment in the
 `adc_ramp`, `comparator_array` and `comparator_array_hold` now carry the guide.
 
 In the CI run of 2026-12-21 on commit d2b69dc every deck of `adc_ramp` (all four corners), `comparator_array` and `comparator_array_hold` (eight runs each) ran through. The one crossing that had stopped, `comparator_array` at ff_passives_worst, ran through as well (`signoff sim benches/crossings.toml comparator_array --corner ff_passives_worst`, 2026-12-21): 0.31 mV threshold error and 0.49 mV tap error, both met.
+
+## A stop after the strobe window
+
+With the comparator of attempt 10 (`comparator-offset.md`), `comparator_array_hold` at slow_hot, target 0, stopped on
+vrefp at 1.983 us, 33.9 ns after a falling clock edge and so 3.9 ns past the end of the guide's window, where the stage-1
+DAC connects to the references after the strobe (`signoff sim signoff/adc.toml comparator_array_hold --corner slow_hot
+--at target=0 -j 1`, 2026-12-22, schematic apart from the extracted stage-1 core). The guide's window now runs from 8 to
+40 ns after every clock edge, in `benches/strobe_guide.sp` and in `adc_ramp`'s own guide.

@@ -9,12 +9,12 @@ The comparator's sampling network is built from the same kind of parts as the MD
 | Part | MDAC, a side | Comparator, a side |
 |---|---|---|
 | Sampling capacitance | 3.96 pF (16 units and the dither cell of `cdac1`) | 150 fF |
-| Top-plate switch | xsrp, sg13_lv_nmos 8 um by 0.13 um, ng=2 | xtopp, sg13_lv_nmos 0.45 um by 0.13 um |
+| Top-plate switch | xsrp, sg13_lv_nmos 8 um by 0.13 um, ng=2 | xtopp, sg13_lv_nmos 0.52 um by 0.13 um |
 | Top-plate switch gate | p1e (phse) | p1e (sample) |
 | Top plate held at | vcmi | vcmi |
 | Input switch | bootstrapped NMOS | CMOS, 6 um NMOS and 12 um PMOS (two fingers), both 0.13 um |
 
-Scaled from xsrp by the capacitance, the comparator's top switch would be 8 um × 150 fF / 3.96 pF = 0.30 um wide. A finger that narrow conducts about a quarter less per width than xsrp's 4 um fingers in the kit's model, so 0.4 um gives the resistance ratio of the capacitances (26.4) at typical. The switch is 0.45 um, because the extra 0.05 um takes up the lag of the track switches, which the bootstrapped switches of the MDAC do not have. The track switches add about 0.3 ns at slow_cold, where a CMOS switch at 0.6 V conducts worst. They are no wider, because their junctions ride on the bottom plates onto the ladder taps (attempt 2).
+Scaled from xsrp by the capacitance, the comparator's top switch would be 8 um × 150 fF / 3.96 pF = 0.30 um wide. A finger that narrow conducts about a quarter less per width than xsrp's 4 um fingers in the kit's model, so 0.4 um gives the resistance ratio of the capacitances (26.4) at typical. The switch is 0.52 um. The first 0.05 um takes up the lag of the track switches, which the bootstrapped switches of the MDAC do not have, and the rest the gate of the comparator's input pair, which conducts while the plates track (attempt 3). The track switches add about 0.3 ns at slow_cold, where a CMOS switch at 0.6 V conducts worst. They are no wider, because their junctions ride on the bottom plates onto the ladder taps (attempt 2).
 
 Resistance with 1 mV across, the top switches' sources at the vcmi of the bias cell alone and the track switches at 0.6 V (hand runs of the kit's models, 2026-12-21):
 
@@ -107,6 +107,23 @@ With 8 um and 16 um track switches, `comparator_array` read a tap error of 1.03 
 | 6 um and 12 um | 0.40 | 0.15 | not run | not run | 0.88 |
 
 The cell keeps 6 um and 12 um, which meets both rows at the corners run. The flash stand-ins of the testbench were scaled to the new gate charge (p1 360 fF, p1b 660 fF).
+
+### Attempt 3: wider top switch for the comparator's input pair
+
+The comparator of `comparator-offset.md` (attempt 10) has a 5 um2 input pair whose tail is held by a keeper, so the pair conducts while the plates track and its gate loads the top plates. The comparator gain fell from about -0.90 to -0.85 (xcmp0) and -0.80 (xcmp7), and with the 0.45 um top switch the comparators sampled 0.55 ns earlier at slow_cold. `sampling_skew` read 0.85 ns at slow_cold (missed) and 0.04 ns at typical. The top switch is now 0.52 um, about 15% wider, as the top-plate capacitance grew. The settle switches, now two 10 um fingers, put twice the gate on p2 and p2b, and the testbench's flash stand-ins on those phases (570 fF each) stand for the earlier 10 um switches.
+
+Runs of `signoff sim signoff/adc.toml sampling_skew --corner CORNER -j 1`, 2026-12-22, schematic cells with the stage-1 core from its extraction, instants in ns against p1e falling:
+
+| Top switch | Corner | MDAC | xcmp0 | xcmp7 | `skew_abs_ns` | `code_changes` | Analysis time (s) |
+|---|---|---|---|---|---|---|---|
+| 0.45 um | slow_cold | -4.11 | -4.96 | -4.96 | 0.85 | 0 | 409 |
+| 0.45 um | typical | -1.50 | -1.47 | -1.47 | 0.04 | 0 | 362 |
+| 0.52 um | slow_cold | -4.12 | -4.31 | -4.31 | 0.20 | 0 | 386 |
+| 0.52 um | typical | -1.51 | -1.34 | -1.34 | 0.16 | 0 | 369 |
+| 0.52 um | slow_hot | -3.46 | -3.14 | -3.14 | 0.32 | 0 | 321 |
+| 0.52 um | fast_cold | -0.97 | -0.86 | -0.86 | 0.11 | 0 | 336 |
+
+The skew is met at every corner with at least 0.18 ns of margin (slow_hot). The flash stand-ins of the testbench on p2 and p2b should be about 1,140 fF each for the two-finger settle switches. They act only in phase 2, after the sampling instant, so they were left as they are for these runs.
 
 ## What set the skew of the earlier comparator
 
