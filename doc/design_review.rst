@@ -219,20 +219,54 @@ names the test or run that covers it, and says where that test is not built or n
      - The model bench's gain deck reads the dither plates' step as p2e falls, and the model scales the DAC and dither
        terms by it (``doc/notes/model-gain.md``).
      - ``model_gain`` at every corner in CI, 0.059% to 0.173% in the CI run of 2026-12-22 on commit 9b17e77.
-   * - The model's own offset sigma, from 16 mismatched comparators with a binary search of 40 ns steps, reads 1.3 to
-       2.0 mV where ``comparator_offset`` reads 2.0 to 3.8 mV with 30 samples at 2 MHz, so its redundancy margin is
-       optimistic by up to three times the difference.
-     - Moderate
-     - None yet. Four seeds of the same deck at typical gave 1.55 to 2.84 mV, so one seed's figure is uncertain by
-       about a third, and more comparators would not fit the model's 5 CPU-minutes. The datasheet sets the two
-       figures side by side.
-     - The ``model`` bench and ``comparator_offset`` in the same CI run, compared in ``doc/datasheet.md``. Not
-       mended.
-   * - The busy test's histogram (98 values a sign, 19-bit counters) gives the calibration logic about 4,000
-       flip-flops and 23,000 cells, and detailed routing took 12 of the flow's 18 minutes with four threads, a large
-       share of CI's 60 minutes.
-     - Moderate
-     - None yet. A histogram of fewer, wider bins or a heavy-hitter counter would shrink it, but must keep the rule
-       exact enough for the parked and distinct cases.
-     - The ``flow`` bench in CI prints its wall time: 38 minutes in the CI run of 2026-12-22 on commit 9b17e77,
-       beside the other benches. Not mended.
+   * - The model's own offset sigma, from 16 mismatched comparators on one bias cell, read 1.3 to 2.0 mV where
+       ``comparator_offset`` reads 2.0 to 3.8 mV with 30 samples, so its redundancy margin of 6.0 mV against
+       +-15.6 mV was optimistic. A sample of ``comparator_offset`` draws the bias cell's mismatch too, and the
+       shift of vcmi moves the cell's kick offset. At fast_cold the same 16 comparators gave 2.0 mV on one shared
+       bias cell and 2.8 mV with a bias cell each (``doc/notes/model-offset-sigma.md``).
+     - Serious
+     - The model's offset deck holds 30 comparators, each with its own bias cell, as many samples as
+       ``comparator_offset`` takes. The redundancy margin takes the skew on a full-scale sine at 0.45 fs and is the
+       project row ``redundancy_margin``, at least 3 mV at every corner.
+     - ``redundancy_margin`` at every corner in CI, in the CI run of commit c6f64ee, which had not ended when this was written. From the final comparator's own figures (2.25 mV systematic, 2.95 mV sigma, 0.32 ns skew) the stage-1 margin is about 3.5 mV at fast_cold, by hand. Not yet confirmed.
+   * - The busy test's histogram (98 values a sign, 19-bit counters) gave the calibration logic 3,966 flip-flops,
+       23,072 cells and 406,168 um2 of cells, about eight times the drawn stage-1 core, and the flow took 38 minutes
+       of CI.
+     - Serious
+     - The distinct test reads a bitmap of the values seen, and the share test runs three frequent-value slots a sign,
+       which count every conversion of a dwell and reject any value above about 3/8 in any order
+       (``doc/notes/busy-test-size.md``). Noisy DC levels of 2 to 3 LSB rms and a sine held on one value for 10% of a
+       window are now accepted where the histogram rejected them.
+     - Logic cases ``share_edge``, ``share_spread``, ``slots_edge``, ``parked`` and ``distinct_edge`` in the ``logic``
+       bench, and project rows ``logic_flipflops`` (at most 1,000) and ``logic_cell_area`` (at most 100,000 um2) from
+       the ``flow`` bench in CI, 561 flip-flops and 75,889 um2 of cells in ``signoff sim signoff/adc.toml flow`` of 2026-12-22, and in the CI run of commit c6f64ee, which had not ended when this was written.
+   * - The stage-1 loop kept 60.3 deg at slow_cold on the extraction against 60 deg, because the second pole (the
+       drivers' transconductance over the stage-2 load and sixteen comparators) sat near the crossover and the nulling
+       zero near 40 MHz was too far up to help.
+     - Serious
+     - The nulling resistors are 17.9 kohm and the second stage has seven 8 um fingers in place of six
+       (``doc/notes/ota-loop-margin.md``), drawn and extracted.
+     - ``stability_stage1`` at every corner in CI, 66.5 deg at slow_cold on the extraction in ``signoff sim signoff/adc.toml ota_loop --corner slow_cold`` of 2026-12-22 (76.3 to 79.2 deg elsewhere), and at the three crossings with ``signoff sim benches/crossings.toml`` (``make crossings`` was not rerun).
+   * - The settling error at ff, 1.08 V and 105 C was 0.253 mV against 0.24 mV. The residue settled and then drifted
+       by about 0.9 mV/us, because the gate tunnelling of the first-stage sinks (0.37 nA each) drained the held
+       first-stage CMFB node, and at that corner's 52 dB of gain at full swing the common-mode drift became a
+       differential error. The reset and top-plate switches leak only 0.3 pA and 1.5 pA there.
+     - Serious
+     - The first-stage sense capacitors are 100 fF in place of 50 fF (``doc/notes/ota-cmfb-leakage.md``).
+     - ``settling_error`` at every corner in CI, 0.031 mV worst of the four corners (slow_cold, ``signoff run signoff/mdac1_core.toml``) and 0.091 mV at ff_hot_low on the extraction (``signoff sim benches/crossings.toml mdac1_settling``), runs of 2026-12-22, and at the other two crossings with the same command.
+       ``make crossings`` was not rerun, so ``doc/crossings.md`` still shows commit 45fc0bb.
+   * - The comparator met its rows with almost no margin: offset sigma 3.77 mV against 4 mV at fast_cold, where the
+       sigma of 30 samples is itself uncertain by about 13%, decision 2.74 ns against 3 ns at slow_hot, and the inner
+       stage-1 threshold on the ladder 3.25 mV against 3.0 mV at slow_cold. Near 0.6 V from 1.08 V the settle switches'
+       NMOS sits 0.6 V above the substrate and its threshold rises past its 0.48 V of gate drive, so only the PMOS
+       conducts (2.2 kohm, and about 30% apart at the two inner taps), and the strobe's common-mode kick through the
+       floating gates leaves a differential.
+     - Serious
+     - The input pair is two 10 um by 0.25 um fingers a side behind a 1 um tail, with a 1 um by 1 um keeper that
+       holds the tail between strobes so the latch integrates at once. The settle switches are two 10 um fingers of
+       each kind, and the set path is faster. The top switch is 0.52 um, because the input gate now loads the top
+       plates while they track (``doc/notes/comparator-offset.md``, attempts 7 to 10, ``doc/notes/sampling-skew.md``).
+       The keeper costs about 0.09 mW for the 47 comparators.
+     - Project rows ``comparator_offset_design`` and ``comparator_offset_inner`` (at most 3.2 mV, 30 samples),
+       ``comparator_decision`` and ``comparator_decision_inner`` (at most 2.5 ns), ``comparator_array_threshold``,
+       ``comparator_array_taps``, the two hold rows and ``sampling_skew`` at every corner in CI, and in ``signoff sim`` runs of 2026-12-22 on the schematic: sigma at most 2.95 mV (fast_cold), decision at most 2.27 ns (slow_hot), the inner stage-1 threshold 2.25 mV at slow_cold, skew at most 0.32 ns. The CI run of commit c6f64ee had not ended when this was written.

@@ -34,15 +34,29 @@ table come from the CI run of 2026-12-22 on commit 9b17e77 (`.ci/run` on a clean
 | SFDR with correction (stretch) | at least 68 dB | 77.2 dB (slow_cold) | model |
 | Input-referred noise (stretch) | at most 150 uVrms | 99.2 uVrms (slow_hot) | estimate, extracted core |
 
-Every row of the specification is met, the stability, start-up, logic and flow rows included. One project row is
-open: the inner stage-1 comparator's threshold error in `comparator_array` is 3.25 mV at slow_cold against 3.0 mV
-(`doc/notes/comparator-offset.md`). At the crossing of fast and hot at low supply the settling error is 0.253 mV
-(`doc/crossings.md`). Both stand in `signoff/pending`. The five planted faults are caught.
+Every row of the specification was met in that run, the stability, start-up, logic and flow rows included, and the
+five planted faults were caught.
+
+Since that run the OTA, the comparator and the busy test have changed, and the CI run of commit c6f64ee that covers
+them had not ended when this was written. One-bench runs of 2026-12-22 (`signoff sim`) on the present design give:
+
+| Figure | Limit | Value, worst corner | Source |
+|---|---|---|---|
+| Comparator offset sigma, 30 samples | at most 3.2 mV (project), 4 mV | 2.95 mV (fast_cold) | transistors, schematic |
+| Comparator decision for 1 mV | at most 2.5 ns (project) | 2.27 ns (slow_hot) | transistors, schematic |
+| Inner stage-1 threshold on the ladder | at most 3.0 mV | 2.25 mV (slow_cold) | transistors, schematic |
+| Sampling skew | at most 0.5 ns | 0.32 ns (slow_hot) | transistors, schematic |
+| Stage-1 phase margin | at least 63 deg (project), 60 deg | 66.5 deg (slow_cold) | transistors, extracted core |
+| Settling error, four corners and three crossings | at most 0.24 mV | 0.091 mV (ff_hot_low crossing) | transistors, extracted core |
+| Logic flip-flops | at most 1,000 (project) | 561 | OpenROAD |
+| Logic cell area | at most 100,000 um2 (project) | 75,889 um2 | OpenROAD |
 
 The whole of `.ci/run` took 67 minutes on 8 cores. `adc_ramp` took 2,815 to 3,159 s of CPU a corner by its own
 accounting against a budget of 4,000 s, and the `model` bench 296 to 323 s against 300 s. The two array benches read
 284 to 789 s of analysis time a run, most of them over the budget of 300 s (`doc/notes/comparator-array-cpu.md`), and the flow took
-38 minutes on four threads beside them. The run is over its budget of 60 minutes (`doc/notes/ci-time.md`).
+38 minutes on four threads beside them. The run is over its budget of 60 minutes (`doc/notes/ci-time.md`). The smaller
+logic routes in about 10 minutes on two threads, but in the CI run of commit c6f64ee each conversion deck of
+`adc_ramp` had taken over 1,800 s of CPU after 75 minutes, about twice as long as before the comparator changed.
 
 ## Getting started
 
@@ -190,7 +204,7 @@ must then fail, at one corner at least. Their first lines say that they are deli
 | Drain of the bias start-up device left unconnected | `bias_startup_open.patch` | `bias_startup` | the bias current stays out of its band (30 us printed) at typical, slow_cold and fast_cold; at slow_hot the core starts from leakage alone (schematic) |
 | TopVia2 of one base cell (unit bp0) left out, so its top plate floats off topp | `mdac1_core_open_plate.patch` | `lvs` in `signoff/mdac1_core.toml` | 43 capacitors in the layout against 42 in the schematic, and an unmatched net |
 | The fourth base cell of Cf left out of the `cdac1` schematic, while the drawn core keeps it | `cdac1_feedback_cell_missing.patch` | `model_gain` | the model puts the stage-1 gain 33.0% above the gain deck on the extraction at every corner, against 0.2% (model) |
-| The busy test marks a value as crowded when its count reaches 1/8 of a sign's conversions instead of passing it | `busy_share_off_by_one.patch` | `logic_bench` | 41,708 outputs differ from the model, all in case `share_edge` (RTL) |
+| The busy test marks a slot as crowded when its count reaches 1/8 of a sign's conversions instead of passing it | `busy_share_off_by_one.patch` | `logic_bench` | 47,007 outputs differ from the model, all in case `share_edge` (RTL, logic bench on a patched copy, 2026-12-22) |
 
 The Miller fault is planted in the drawing too, because `signoff/adc.toml` simulates the stage-1 OTA from the
 extraction, which a change to `ip/ota.sp` alone does not reach.

@@ -94,6 +94,14 @@ for that sign. Otherwise the previous estimate is kept. A sine from about -30 dB
 (its peak value holds at most about 8.5% of one sign's conversions in the model), and a DC input, a slow input that
 dwells on a few codes, or an input parked for all but a short burst does not (`doc/notes/busy-share.md`).
 
+The distinct count reads a bitmap of the 98 values of each sign. The share is kept by three frequent-value slots a
+sign rather than a count for every value: a conversion on a value already held adds one to its slot, a new value takes
+a free slot, and with no slot free every count of that sign drops by one. A count never exceeds the true one, so every
+input within the rule above is accepted. A dwell on one value is counted in full, so a parked input is rejected exactly
+as the rule says, and a value holding more than about 3/8 of a sign's conversions is rejected in any order. A value
+holding between 1/8 and 3/8 can pass when other values keep arriving between its conversions, for example a DC level
+with 2 to 3 LSB rms of noise (`doc/notes/busy-test-size.md`).
+
 The output is clamped at 0 and 4095 (+511.75 LSB), and over_range is set when the uncorrected code lies outside
 the range, so an input beyond full scale never wraps to the opposite end.
 
@@ -191,34 +199,43 @@ extraction.
 ## Calibration logic, routed
 
 The logic goes through the kit's stock OpenROAD flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell
-Liberty. In the CI run of 2026-12-22 on commit 9b17e77 the routed design has 23,072 cells, 3,966 of them flip-flops, on
-406,168 um2 of cells in a core of 880,594 um2, no routing violation, and at least 210 ns of setup slack and 0.093 ns of
-hold slack (fast corner) with a 5% derate. Most of the flip-flops are the busy test's histogram: 98 values for each
-sign of r with counters of 19 bits.
+Liberty. In `signoff sim signoff/adc.toml flow` of 2026-12-22 (the flow bench alone, two threads, 609 s) the routed design has 5,496 cells, 561 of them flip-flops, on 75,889 um2 of cells in a core of 132,901 um2 (die 161,512 um2), no routing violation, 206.7 ns of setup slack (slow corner) and 0.093 ns of hold slack (fast corner) with a 5% derate.
+
+| Figure | Value | Project row |
+|---|---|---|
+| Flip-flops | 561 | `logic_flipflops`, at most 1,000 |
+| Cell area | 75,889 um2 | `logic_cell_area`, at most 100,000 um2 |
 
 ## How it was verified
 
 `.ci/run` on a clean clone runs the pytest cases and `signoff run` on `signoff/adc.toml` and
 `signoff/mdac1_core.toml`: every bench at the four corners, 30 mismatch samples for the comparator offset, the
 model at each corner, the logic bench, the flow, DRC, LVS and extraction of the drawn core, and five planted faults,
-each of which must make its row or check fail. The figures above come from the CI run of 2026-12-22 on commit
-9b17e77, which took 67 minutes on 8 cores.
+each of which must make its row or check fail. The tables above come from the CI run of 2026-12-22 on commit
+9b17e77, which took 67 minutes on 8 cores. The OTA, the comparator and the busy test have changed since then, and the
+CI run of commit c6f64ee that covers them had not ended when this was written, so the rows of the comparator, the
+stage-1 loop and the settling in the table are those of the earlier design. The present design's figures are in
+the design review and in `doc/notes/comparator-offset.md`, `doc/notes/ota-loop-margin.md` and
+`doc/notes/busy-test-size.md`.
 
 Outside CI, `make -j8 crossings` runs each block's shortest bench at fast and hot at low supply and with the passives
 against the transistors (`doc/crossings.md`), and `make model-seeds` repeats the model's gain estimate over 100
 capacitor mismatch seeds at each corner. `make model-seeds` on the model folders of the CI run of 2026-12-22 on commit 9b17e77
 drew 100 seeds a corner: no seed's gain-estimate error exceeded 0.3% at any corner, the largest was 0.204% (slow_hot),
 and the sigma was 0.071% to 0.074% with means from -0.017% to -0.071%. Only the capacitor draw changes with the seed,
-while the comparator draws, the OTA offset and the other parameters stay as in the run.
+while the comparator draws, the OTA offset and the other parameters stay as in the run. That sweep was made with
+the earlier OTA, comparator and busy test, and it was not repeated for the present design.
 
 ## Limitations
 
-- The inner stage-1 comparator's threshold error misses the project row of 3.0 mV at slow_cold in
-  `comparator_array` (3.25 mV). It lies well inside the stage's redundancy of +-15.6 mV.
-- At the crossing of fast and hot at low supply the stage-1 settling error is 0.253 mV on the extraction, against
-  0.24 mV at the four judged corners (`doc/crossings.md`).
-- The model's offset sigma from its own 16-comparator run is lower than the 30-sample figure of `comparator_offset`
-  (see the table above), so its redundancy margin is optimistic.
+- The busy test can accept a window in which one value holds between 1/8 and about 3/8 of a sign's conversions while
+  other values keep arriving between its conversions (see Calibration).
+- The comparator's offset sigma is 2.95 mV at fast_cold (30 samples, `doc/notes/comparator-offset.md`), under the
+  project's 3.2 mV but above the 2.8 mV that would leave the redundancy margin room for the uncertainty of 30 samples.
+  An auto-zeroed preamplifier is the next step and is not built.
+- The thinnest array margins are the hold threshold of stage-2 comparator 13 at slow_cold (2.98 mV against 3.0 mV) and the hold tap error at fast_cold (0.98 mV against 1.0 mV), from `signoff sim` runs of 2026-12-22 with the present comparator (the second with the strobe guide ending at 30 ns).
+- The model's comparator offsets come from 30 comparators, each with its own bias cell. In the converter the 47
+  comparators share one vcmi, so its redundancy margin is the cautious figure.
 - The model leaves out switch charge injection. What is left between the model's stage-1 gain and the gain deck's is
-  up to 0.173% (slow_hot), against the 0.2% of `model_gain`.
+  up to 0.173% (slow_hot) in the CI run of 2026-12-22 on commit 9b17e77, before the OTA changed, against the 0.2% of `model_gain`.
 - The calibration corrects the stage-1 gain only. Stage 2 is not calibrated, and the DAC has no mismatch shaping.

@@ -28,3 +28,14 @@ because the specification asks for the flow in CI.
 1. First whole run of the model bench at typical (before any CI run): 317 s, of which 209 s was the two-conversion gain deck, 50 s the offset deck of 24 comparators and 38 s the threshold deck of five conversions.
 2. Sixteen comparators in the offset deck and four conversions in the threshold deck (resolution 0.5 mV in place of 0.25 mV): 248 to 285 s a corner on an otherwise quiet machine.
 3. The same code in the CI runs of commits 3315377 and 9b17e77: 291 to 323 s and 296 to 323 s a corner, because every deck takes longer on a loaded machine. A shorter supply ramp in the gain deck would take most of the rest, but a 0.5 us ramp is already the shortest that starts at slow_cold (`doc/notes/adc-ramp-supply-ramp.md`), so it was not tried. Not met.
+
+## Smaller logic, slower conversion decks
+
+With the busy test's slots the flow routes 561 flip-flops in 609 s on two threads (1,068 s of CPU) in place of 38
+minutes on four (`doc/notes/busy-test-size.md`). The clean-clone CI run of commit c6f64ee, started at 19:49 UTC on
+2026-12-22, with two crossing runs of `mdac1_settling` beside it for its last ten minutes, had not ended 77 minutes
+later: each of the eight
+conversion decks of `adc_ramp` had taken over 1,800 s of CPU by then, against about 900 s before, while the gain decks
+took 1,119 to 1,214 s. The decks changed in two ways at once: the comparator of attempt 10 (`comparator-offset.md`),
+whose keeper holds the input pairs conducting between strobes, and the strobe guide running on to 40 ns
+(`reference-decoupling.md`). Which of them costs the time was not measured. Not mended.
