@@ -226,3 +226,13 @@ The stage-2 case (`signoff sim signoff/adc.toml comparator_array_hold --corner C
 | typical, 0 | 0.96 | 0.75 | 588 |
 
 The hold runs at typical for target 1, at slow_hot and at fast_cold were not made.
+
+## Power of attempt 10 in the converter
+
+In the CI run of commit c6f64ee (clean clone, 2026-12-22) `adc_ramp` read 1.68 mW at typical, 1.30 mW at slow_hot,
+0.81 mW at slow_cold and 2.27 mW at fast_cold, against 0.91 mW at typical in the CI run of commit 9b17e77. The limit is
+3.0 mW and the design target 1.5 mW, which typical now misses. The estimate of about 0.09 mW for the keepers (1.6 uA a
+comparator at typical, from the comparator_offset testbench) and about 0.07 mW for the OTAs' larger second stage does
+not explain 0.77 mW, or about 14 uA a comparator. A 1 um by 1 um PMOS with its gate on vss can carry about that much
+when the tail sits near 0.8 V during reset, so the keeper's current in the converter is the first suspect. Not yet
+measured or mended. The conversion decks also took about 2,100 s of CPU each, twice as long as before.
