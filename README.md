@@ -50,6 +50,8 @@ them had not ended when this was written. One-bench runs of 2026-12-22 (`signoff
 | Settling error, four corners and three crossings | at most 0.24 mV | 0.091 mV (ff_hot_low crossing) | transistors, extracted core |
 | Logic flip-flops | at most 1,000 (project) | 561 | OpenROAD |
 | Logic cell area | at most 100,000 um2 (project) | 75,889 um2 | OpenROAD |
+| Power at typical | at most 3.0 mW | 1.68 mW, over the 1.5 mW design target (`doc/notes/comparator-offset.md`) | transistors, extracted core, `adc_ramp` log of the unfinished CI run of c6f64ee |
+| Whole converter, 12 conversions, corrected | at most 1.5 LSB | 0.58 LSB (slow_cold) | the same `adc_ramp` logs |
 
 The whole of `.ci/run` took 67 minutes on 8 cores. `adc_ramp` took 2,815 to 3,159 s of CPU a corner by its own
 accounting against a budget of 4,000 s, and the `model` bench 296 to 323 s against 300 s. The two array benches read
