@@ -37,8 +37,11 @@ table come from the CI run of 2026-12-22 on commit 9b17e77 (`.ci/run` on a clean
 Every row of the specification was met in that run, the stability, start-up, logic and flow rows included, and the
 five planted faults were caught.
 
-Since that run the OTA, the comparator and the busy test have changed, and the CI run of commit c6f64ee that covers
-them had not ended when this was written. One-bench runs of 2026-12-22 (`signoff sim`) on the present design give:
+Since that run the OTA, the comparator and the busy test have changed. In the CI run of commit c6f64ee (clean clone,
+2026-12-22) every row was met at every corner once its row group had ended, with the new project row
+`redundancy_margin` at 4.46 mV (fast_cold), the comparator sigma at 2.95 mV, the stage-1 margin at 66.3 deg and the
+settling error at 0.027 mV. Its planted faults were still running when this was written, so that run has no verdict
+here. One-bench runs of 2026-12-22 (`signoff sim`) on the present design give:
 
 | Figure | Limit | Value, worst corner | Source |
 |---|---|---|---|
