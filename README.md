@@ -18,8 +18,8 @@ in the background. Stage 2 repeats the stage without dither, and a 4-bit flash e
 ## Results
 
 `doc/datasheet.md` is the user guide: ports, timing, the calibration's rules, every row of the specification with its
-limit, figure, margin, corner and source, the model's figures at each corner and the main curves. Its figures and this
-table come from the CI run of 2026-12-22 on commit 9b17e77 (`.ci/run` on a clean clone), which ran `signoff run` on
+limit, figure, margin, corner, source and run, the model's figures at each corner and the main curves. This table
+comes from the CI run of 2026-12-22 on commit 9b17e77 (`.ci/run` on a clean clone), which ran `signoff run` on
 `signoff/adc.toml` and `signoff/mdac1_core.toml`. Every bench that holds the stage-1 core simulates its extraction.
 
 | Row of the specification | Limit | Figure, worst corner | Source |

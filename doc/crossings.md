@@ -58,3 +58,5 @@ Runs: make crossings of 2026-12-22 on commit 45fc0bb. Benches that hold the stag
 | sampling_skew | ff_hot_low | sampling_skew | 0.267358 ns (at most 0.5) | extraction of mdac1_core | met |
 | sampling_skew | ff_passives_worst | sampling_skew | 0.145036 ns (at most 0.5) | extraction of mdac1_core | met |
 | sampling_skew | ss_passives_best | sampling_skew | 0.181253 ns (at most 0.5) | extraction of mdac1_core | met |
+
+This line is not written by `tools/crossings_report.py`, and a rerun of `make crossings` replaces it. The ff_hot_low `settling_error` row above is of commit 45fc0bb, before the first-stage sense capacitors grew from 50 fF to 100 fF, and the present design gives 0.0911 mV there (`signoff sim benches/crossings.toml mdac1_settling --corner ff_hot_low` of 2026-12-22, extracted core, `doc/notes/ota-cmfb-leakage.md`).
