@@ -19,49 +19,30 @@ in the background. Stage 2 repeats the stage without dither, and a 4-bit flash e
 
 `doc/datasheet.md` is the user guide: ports, timing, the calibration's rules, every row of the specification with its
 limit, figure, margin, corner, source and run, the model's figures at each corner and the main curves. This table
-comes from the CI run of 2026-12-22 on commit 9b17e77 (`.ci/run` on a clean clone), which ran `signoff run` on
-`signoff/adc.toml` and `signoff/mdac1_core.toml`. Every bench that holds the stage-1 core simulates its extraction.
+comes from the CI run of 2026-12-23 on commit 896b5ad (`.ci/run` on a clean clone, empty HOME), which ran `signoff run`
+on `signoff/adc.toml` and `signoff/mdac1_core.toml`; both ended SIGNOFF PASS. Every bench that holds the stage-1 core
+simulates its extraction.
 
 | Row of the specification | Limit | Figure, worst corner | Source |
 |---|---|---|---|
-| Stage-1 settling error, input-referred | at most 0.24 mV | 0.117 mV (slow_cold) | transistors, extracted core |
-| Comparator offset sigma, 30 samples | at most 4 mV | 3.77 mV (fast_cold) | transistors, schematic |
-| Whole converter, 12 conversions, corrected, every corner | at most 1.5 LSB | 0.56 LSB (slow_cold) | transistors, extracted core |
+| Stage-1 settling error, input-referred | at most 0.24 mV | 0.027 mV (slow_cold) | transistors, extracted core |
+| Comparator offset sigma, 30 samples | at most 4 mV | 2.95 mV (fast_cold) | transistors, schematic |
+| Whole converter, 12 conversions, corrected, every corner | at most 1.5 LSB | 0.58 LSB (slow_cold) | transistors, extracted core |
 | SNDR with correction | at least 57 dB | 60.1 dB (slow_hot) | model |
-| Gain-estimate error after 2^22 samples | at most 0.3% | 0.177% (slow_hot) | model |
-| Power at typical | at most 3.0 mW | 0.91 mW | transistors, extracted core |
-| Model gain against the extracted MDAC | at most 0.2% | 0.173% (slow_hot) | model and extracted core |
-| SFDR with correction (stretch) | at least 68 dB | 77.2 dB (slow_cold) | model |
-| Input-referred noise (stretch) | at most 150 uVrms | 99.2 uVrms (slow_hot) | estimate, extracted core |
+| Gain-estimate error after 2^22 samples | at most 0.3% | 0.144% (typical) | model |
+| Power at typical | at most 3.0 mW | 1.68 mW | transistors, extracted core |
+| Model gain against the extracted MDAC | at most 0.2% | 0.166% (slow_hot) | model and extracted core |
+| SFDR with correction (stretch) | at least 68 dB | 76.7 dB (fast_cold) | model |
+| Input-referred noise (stretch) | at most 150 uVrms | 101.8 uVrms (slow_hot) | estimate, extracted core |
 
-Every row of the specification was met in that run, the stability, start-up, logic and flow rows included, and the
-five planted faults were caught.
+Every row of the specification and of the project was met in that run (36 of 36 in `signoff/adc.toml`, 2 of 2 in
+`signoff/mdac1_core.toml`), the stability, start-up, logic and flow rows included, and the five planted faults were
+caught. `signoff/pending` is empty. Power at typical is over the 1.5 mW design target (`doc/notes/comparator-offset.md`).
 
-Since that run the OTA, the comparator and the busy test have changed. In the CI run of commit c6f64ee (clean clone,
-2026-12-22) every row was met at every corner once its row group had ended, with the new project row
-`redundancy_margin` at 4.46 mV (fast_cold), the comparator sigma at 2.95 mV, the stage-1 margin at 66.3 deg and the
-settling error at 0.027 mV. Its planted faults were still running when this was written, so that run has no verdict
-here. One-bench runs of 2026-12-22 (`signoff sim`) on the present design give:
-
-| Figure | Limit | Value, worst corner | Source |
-|---|---|---|---|
-| Comparator offset sigma, 30 samples | at most 3.2 mV (project), 4 mV | 2.95 mV (fast_cold) | transistors, schematic |
-| Comparator decision for 1 mV | at most 2.5 ns (project) | 2.27 ns (slow_hot) | transistors, schematic |
-| Inner stage-1 threshold on the ladder | at most 3.0 mV | 2.25 mV (slow_cold) | transistors, schematic |
-| Sampling skew | at most 0.5 ns | 0.32 ns (slow_hot) | transistors, schematic |
-| Stage-1 phase margin | at least 63 deg (project), 60 deg | 66.5 deg (slow_cold) | transistors, extracted core |
-| Settling error, four corners and three crossings | at most 0.24 mV | 0.091 mV (ff_hot_low crossing) | transistors, extracted core |
-| Logic flip-flops | at most 1,000 (project) | 561 | OpenROAD |
-| Logic cell area | at most 100,000 um2 (project) | 75,889 um2 | OpenROAD |
-| Power at typical | at most 3.0 mW | 1.68 mW, over the 1.5 mW design target (`doc/notes/comparator-offset.md`) | transistors, extracted core, `adc_ramp` log of the unfinished CI run of c6f64ee |
-| Whole converter, 12 conversions, corrected | at most 1.5 LSB | 0.58 LSB (slow_cold) | the same `adc_ramp` logs |
-
-The whole of `.ci/run` took 67 minutes on 8 cores. `adc_ramp` took 2,815 to 3,159 s of CPU a corner by its own
-accounting against a budget of 4,000 s, and the `model` bench 296 to 323 s against 300 s. The two array benches read
-284 to 789 s of analysis time a run, most of them over the budget of 300 s (`doc/notes/comparator-array-cpu.md`), and the flow took
-38 minutes on four threads beside them. The run is over its budget of 60 minutes (`doc/notes/ci-time.md`). The smaller
-logic routes in about 10 minutes on two threads, but in the CI run of commit c6f64ee each conversion deck of
-`adc_ramp` had taken over 1,800 s of CPU after 75 minutes, about twice as long as before the comparator changed.
+The whole of `.ci/run` took 53 minutes on 8 cores. By its own accounting `adc_ramp` took 5,004 to 5,406 s of CPU a
+corner against a budget of 4,000 s, and the `model` bench 782 to 855 s against 300 s. The array benches took 203 to
+304 s (`comparator_array`) and 406 to 593 s (`comparator_array_hold`) of analysis time a run against 300 s
+(`doc/notes/comparator-array-cpu.md`, `doc/notes/ci-time.md`).
 
 ## Getting started
 

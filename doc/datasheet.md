@@ -114,25 +114,25 @@ extracted core; the RTL in Icarus against its bit-exact model; and the routed lo
 from `.noise` and kT/C, because ngspice has no periodic noise analysis.
 
 <!-- rows: written by doc/plots.py from the run's spec/values.csv; edit the script, not this table -->
-This table is not the output of doc/plots.py, which writes it anew from the spec/values.csv of one whole run: no whole run of the present design is kept, so each row gives the figure of the run that it names. A row marked as the design of commit 9b17e77 is from the CI run of 2026-12-22 on that commit, before the OTA, the comparator and the busy test reached their present form, and the project's files hold no figure of the present design for it. The figure is the worst over the corners (and samples or targets) that the row names, and the margin is its distance from the present limit, negative where the row is missed.
+This table is not the output of doc/plots.py, which writes it anew from the spec/values.csv of one whole run: each row gives the figure of the run that it names. The figure is the worst over the corners (and samples or targets) that the row names, and the margin is its distance from the present limit, negative where the row is missed.
 
 | Row | Limit | Figure | Margin | Where | Source | Kind |
 |---|---|---|---|---|---|---|
 | `settling_error` | at most 0.24 mV | 0.027 mV | 0.213 mV | worst of the four corners; CI run of 2026-12-22 on commit c6f64ee | transistors, extracted core | specification |
 | `comparator_offset` | at most 4 mV | 2.95 mV | 1.05 mV | fast_cold, sigma of 30 samples; CI run of 2026-12-22 on commit c6f64ee | transistors, schematic | specification |
 | `linearity` | at most 1.5 LSB | 0.58 LSB | 0.92 LSB | slow_cold; `adc_ramp` logs of the CI run of 2026-12-22 on commit c6f64ee | transistors, extracted core | specification |
-| `sndr` | at least 57 dB | 60.1 dB | 3.06 dB | slow_hot; design of commit 9b17e77, CI run of 2026-12-22 | model, parameters simulated on the extracted core | specification |
-| `gain_estimate` | at most 0.3 % | 0.177 % | 0.123 % | slow_hot; design of commit 9b17e77, CI run of 2026-12-22 | model, parameters simulated on the extracted core | specification |
+| `sndr` | at least 57 dB | 60.1 dB | 3.09 dB | slow_hot; CI run of 2026-12-23 on commit 896b5ad | model, parameters simulated on the extracted core | specification |
+| `gain_estimate` | at most 0.3 % | 0.144 % | 0.156 % | typical; CI run of 2026-12-23 on commit 896b5ad | model, parameters simulated on the extracted core | specification |
 | `power` | at most 3 mW | 1.68 mW | 1.32 mW | typical; `adc_ramp` log of the CI run of 2026-12-22 on commit c6f64ee | transistors, extracted core | specification |
-| `sfdr` | at least 68 dB | 77.2 dB | 9.19 dB | slow_cold; design of commit 9b17e77, CI run of 2026-12-22 | model, parameters simulated on the extracted core | stretch |
+| `sfdr` | at least 68 dB | 76.7 dB | 8.73 dB | fast_cold; CI run of 2026-12-23 on commit 896b5ad | model, parameters simulated on the extracted core | stretch |
 | `input_noise` | at most 150 uV | 101.7 uV | 48.3 uV | slow_hot; `noise` runs of 2026-12-22 (`doc/notes/ota-loop-margin.md`) | estimate, extracted core | stretch |
-| `convert_typical` | at most 1.5 LSB | 0.45 LSB | 1.05 LSB | typical; design of commit 9b17e77, CI run of 2026-12-22 | transistors, extracted core | specification |
-| `model_gain` | at most 0.2 % | 0.173 % | 0.0275 % | slow_hot; design of commit 9b17e77, CI run of 2026-12-22 | model, parameters simulated on the extracted core | specification |
+| `convert_typical` | at most 1.5 LSB | 0.443 LSB | 1.06 LSB | typical; CI run of 2026-12-23 on commit 896b5ad | transistors, extracted core | specification |
+| `model_gain` | at most 0.2 % | 0.166 % | 0.0337 % | slow_hot; CI run of 2026-12-23 on commit 896b5ad | model, parameters simulated on the extracted core | specification |
 | `stability_stage1` | at least 60 deg | 66.3 deg | 6.3 deg | slow_cold; CI run of 2026-12-22 on commit c6f64ee | transistors, extracted core | specification |
 | `stability_stage1_cm` | at least 45 deg | 104.1 deg | 59.1 deg | fast_cold; `ota_loop` runs of 2026-12-22 (`doc/notes/ota-loop-margin.md`) | transistors, extracted core | specification |
 | `stability_stage2` | at least 60 deg | 80.2 deg | 20.2 deg | slow_cold; `ota_loop` runs of 2026-12-22 (`doc/notes/ota-loop-margin.md`) | transistors, extracted core | specification |
 | `stability_stage2_cm` | at least 45 deg | 105.1 deg | 60.1 deg | fast_cold; `ota_loop` runs of 2026-12-22 (`doc/notes/ota-loop-margin.md`) | transistors, extracted core | specification |
-| `bias_startup` | at most 10 us | 0 us | 10 us | typical ramp_us=1; design of commit 9b17e77, CI run of 2026-12-22 | transistors, schematic | specification |
+| `bias_startup` | at most 10 us | 0 us | 10 us | typical ramp_us=1; CI run of 2026-12-23 on commit 896b5ad | transistors, schematic | specification |
 | `logic_bench` | at most 0 | 0 | 0 | typical; `signoff sim signoff/adc.toml logic` of 2026-12-22 (`doc/notes/busy-test-size.md`) | RTL against the bit-exact model (Icarus) | specification |
 | `logic_estimates` | at least 1 | 1 | 0 | typical; `signoff sim signoff/adc.toml logic` of 2026-12-22 (`doc/notes/busy-test-size.md`) | RTL against the bit-exact model (Icarus) | specification |
 | `logic_reset` | at most 0 | 0 | 0 | typical; `signoff sim signoff/adc.toml logic` of 2026-12-22 (`doc/notes/busy-test-size.md`) | RTL against the bit-exact model (Icarus) | specification |
@@ -140,9 +140,9 @@ This table is not the output of doc/plots.py, which writes it anew from the spec
 | `flow_setup_slack` | at least 0 ns | 206.7 ns | 206.7 ns | typical, slow Liberty; `signoff sim signoff/adc.toml flow` of 2026-12-22 (`doc/notes/busy-test-size.md`) | routed calibration logic (OpenROAD) | specification |
 | `flow_hold_slack` | at least 0 ns | 0.0932 ns | 0.0932 ns | typical, fast Liberty; `signoff sim signoff/adc.toml flow` of 2026-12-22 (`doc/notes/busy-test-size.md`) | routed calibration logic (OpenROAD) | specification |
 | `stability_stage1_design` | at least 63 deg | 66.3 deg | 3.3 deg | slow_cold; CI run of 2026-12-22 on commit c6f64ee | transistors, extracted core | project |
-| `dither_step_toggle` | at most 0.05 % | 0.00338 % | 0.0466 % | slow_cold; design of commit 9b17e77, CI run of 2026-12-22 | transistors, extracted core | project |
+| `dither_step_toggle` | at most 0.05 % | 0.00983 % | 0.0402 % | slow_cold; CI run of 2026-12-23 on commit 896b5ad | transistors, extracted core | project |
 | `redundancy_margin` | at least 3 mV | 4.46 mV | 1.46 mV | fast_cold; CI run of 2026-12-22 on commit c6f64ee | model, parameters simulated on the extracted core | project |
-| `calibration_replay` | at most 0 | 0 | 0 | typical; design of commit 9b17e77, CI run of 2026-12-22 | RTL (Icarus) on the codes of the transistor converter, extracted core | project |
+| `calibration_replay` | at most 0 | 0 | 0 | typical; CI run of 2026-12-23 on commit 896b5ad | RTL (Icarus) on the codes of the transistor converter, extracted core | project |
 | `comparator_offset_design` | at most 3.2 mV | 2.95 mV | 0.25 mV | fast_cold, sigma of 30 samples; CI run of 2026-12-22 on commit c6f64ee | transistors, schematic | project |
 | `comparator_decision` | at most 2.5 ns | 2.27 ns | 0.23 ns | slow_hot, slowest of 31 decks; `comparator_offset` runs of 2026-12-22 (`doc/notes/comparator-offset.md`) | transistors, schematic | project |
 | `comparator_offset_inner` | at most 3.2 mV | 2.53 mV | 0.67 mV | fast_cold, sigma of 30 samples; `comparator_offset` runs of 2026-12-22 (`doc/notes/comparator-offset.md`) | transistors, schematic | project |
@@ -151,8 +151,8 @@ This table is not the output of doc/plots.py, which writes it anew from the spec
 | `comparator_array_taps` | at most 1 mV | 0.91 mV | 0.09 mV | fast_cold target=1; the same runs | transistors, schematic | project |
 | `comparator_array_hold_threshold` | at most 3 mV | 2.98 mV | 0.02 mV | slow_cold target=0, stage-2 comparator 13; `comparator_array_hold` runs of 2026-12-22, not made at every corner and target (`doc/notes/comparator-offset.md`) | transistors, extracted core | project |
 | `comparator_array_hold_taps` | at most 1 mV | 0.98 mV | 0.02 mV | fast_cold target=1; `signoff sim` run of 2026-12-22 with the strobe guide ending 30 ns after the clock edge in place of the present 40 ns | transistors, extracted core | project |
-| `strobe_delay_min` | at least 10 ns | 10.9 ns | 0.913 ns | fast_cold; design of commit 9b17e77, CI run of 2026-12-22 | transistors, schematic | project |
-| `strobe_delay_max` | at most 25 ns | 23 ns | 1.98 ns | slow_hot; design of commit 9b17e77, CI run of 2026-12-22 | transistors, schematic | project |
+| `strobe_delay_min` | at least 10 ns | 10.8 ns | 0.806 ns | fast_cold; CI run of 2026-12-23 on commit 896b5ad | transistors, schematic | project |
+| `strobe_delay_max` | at most 25 ns | 22.8 ns | 2.22 ns | slow_hot; CI run of 2026-12-23 on commit 896b5ad | transistors, schematic | project |
 | `sampling_skew` | at most 0.5 ns | 0.32 ns | 0.18 ns | slow_hot; `sampling_skew` runs of 2026-12-22 (`doc/notes/sampling-skew.md`) | transistors, extracted core | project |
 | `logic_flipflops` | at most 1000 | 561 | 439 | typical; `signoff sim signoff/adc.toml flow` of 2026-12-22 (`doc/notes/busy-test-size.md`) | routed calibration logic (OpenROAD) | project |
 | `logic_cell_area` | at most 100000 um2 | 75889 um2 | 24111 um2 | typical; `signoff sim signoff/adc.toml flow` of 2026-12-22 (`doc/notes/busy-test-size.md`) | routed calibration logic (OpenROAD) | project |
@@ -217,9 +217,9 @@ Liberty. In `signoff sim signoff/adc.toml flow` of 2026-12-22 (the flow bench al
 `signoff/mdac1_core.toml`: every bench at the four corners, 30 mismatch samples for the comparator offset, the
 model at each corner, the logic bench, the flow, DRC, LVS and extraction of the drawn core, and five planted faults,
 each of which must make its row or check fail. Each row of the performance table names the run that gave its figure:
-the CI run of 2026-12-22 on commit c6f64ee, a one-bench run of 2026-12-22, or, where it says so, the CI run of
-2026-12-22 on commit 9b17e77, which took 67 minutes on 8 cores and is of the design of that commit. The model tables
-and the curves are of that design too.
+the CI run of 2026-12-23 on commit 896b5ad (53 minutes on 8 cores), the CI run of 2026-12-22 on commit c6f64ee, or a
+one-bench run of 2026-12-22. The model tables and the curves are of the design of commit 9b17e77, from the CI run of
+2026-12-22 on that commit.
 
 Outside CI, `make -j8 crossings` runs each block's shortest bench at fast and hot at low supply and with the passives
 against the transistors (`doc/crossings.md`), and `make model-seeds` repeats the model's gain estimate over 100
@@ -240,5 +240,5 @@ the earlier OTA, comparator and busy test, and it was not repeated for the prese
 - The model's comparator offsets come from 30 comparators, each with its own bias cell. In the converter the 47
   comparators share one vcmi, so its redundancy margin is the cautious figure.
 - The model leaves out switch charge injection. What is left between the model's stage-1 gain and the gain deck's is
-  up to 0.173% (slow_hot) in the CI run of 2026-12-22 on commit 9b17e77, before the OTA changed, against the 0.2% of `model_gain`.
+  up to 0.166% (slow_hot) in the CI run of 2026-12-23 on commit 896b5ad, against the 0.2% of `model_gain`.
 - The calibration corrects the stage-1 gain only. Stage 2 is not calibrated, and the DAC has no mismatch shaping.

@@ -39,3 +39,10 @@ conversion decks of `adc_ramp` had taken over 1,800 s of CPU by then, against ab
 took 1,119 to 1,214 s. The decks changed in two ways at once: the comparator of attempt 10 (`comparator-offset.md`),
 whose keeper holds the input pairs conducting between strobes, and the strobe guide running on to 40 ns
 (`reference-decoupling.md`). Which of them costs the time was not measured. Not mended.
+
+## CI run of 2026-12-23
+
+The clean-clone CI run of commit 896b5ad (the circuits and benches of c6f64ee; only documents differ) ended in 53
+minutes on 8 cores with nothing else running, within the 60-minute budget. `adc_ramp` took 5,004 to 5,406 s of CPU a
+corner and the `model` bench 782 to 855 s, both still over their budgets of 4,000 s and 300 s. The 77 minutes of the
+c6f64ee run above came with other work on the same cores.
