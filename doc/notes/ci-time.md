@@ -44,5 +44,5 @@ whose keeper holds the input pairs conducting between strobes, and the strobe gu
 
 The clean-clone CI run of commit 896b5ad (the circuits and benches of c6f64ee; only documents differ) ended in 53
 minutes on 8 cores with nothing else running, within the 60-minute budget. `adc_ramp` took 5,004 to 5,406 s of CPU a
-corner and the `model` bench 782 to 855 s, both still over their budgets of 4,000 s and 300 s. The 77 minutes of the
-c6f64ee run above came with other work on the same cores.
+corner and the `model` bench 782 to 855 s, both still over their budgets of 4,000 s and 300 s. The c6f64ee run above had
+two crossing runs beside it for its last ten minutes; how much they slowed it was not measured.
