@@ -42,7 +42,9 @@ caught. `signoff/pending` is empty. Power at typical is over the 1.5 mW design t
 The whole of `.ci/run` took 53 minutes on 8 cores. By its own accounting `adc_ramp` took 5,004 to 5,406 s of CPU a
 corner against a budget of 4,000 s, and the `model` bench 782 to 855 s against 300 s. The array benches took 203 to
 304 s (`comparator_array`) and 406 to 593 s (`comparator_array_hold`) of analysis time a run against 300 s
-(`doc/notes/comparator-array-cpu.md`, `doc/notes/ci-time.md`).
+(`doc/notes/comparator-array-cpu.md`, `doc/notes/ci-time.md`). The next clean-clone CI run, of 2026-12-23 on commit
+c2e4cbd (documents alone differ), gave the same figure for every row, SIGNOFF PASS twice and an empty
+`signoff/pending` in 56 minutes, with `adc_ramp` at 5,331 to 5,808 s a corner.
 
 ## Getting started
 

@@ -46,3 +46,5 @@ The clean-clone CI run of commit 896b5ad (the circuits and benches of c6f64ee; o
 minutes on 8 cores with nothing else running, within the 60-minute budget. `adc_ramp` took 5,004 to 5,406 s of CPU a
 corner and the `model` bench 782 to 855 s, both still over their budgets of 4,000 s and 300 s. The c6f64ee run above had
 two crossing runs beside it for its last ten minutes; how much they slowed it was not measured.
+The next clean-clone run, of commit c2e4cbd on the same day, took 56 minutes, with `adc_ramp` at 5,331 to 5,808 s
+of CPU a corner and the `model` bench 781 to 863 s.
